@@ -1,0 +1,139 @@
+* ---------------------------------------------------------------------------
+* hantrim_opamp.spice  Two-stage Miller op-amp with offset trim
+* ---------------------------------------------------------------------------
+
+.subckt hantrim_opamp VDDA VSSA TAIL D1 D2 INP INN TAPP TAPN VCM VBG G1 G2
++ VBN VBC IDAC CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+
+* ------------------------------------------------------------ input switches
+* Four identical lvt PMOS. Standard-Vt devices are nearly off at ss_cold
+* with the taps near 1.04 V, so lvt is used on both inputs alike.
+XSWP  INP CAL  TAPP VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSWN  INN CAL  TAPN VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCP  INP CALB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCN  INN CALB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------ first stage
+* Tail, two bias units (about 1 uA a side)
+XMT1 TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2 TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XPAIR INP INN D1 D2 TAIL VSSA hantrim_pair
+
+* Cascodes on both drains keep the pair's drains symmetric
+XMC1 DM  VBC D1 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 G1  VBC D2 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Mirror load, 4 x 100 um2 a side for the offset budget
+XML1 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML2 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML3 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML4 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML5 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML6 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML7 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML8 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ------------------------------------------------------------ trim DAC
+* Each cell of 2^k units goes to the output leg (D2) when its bit is set,
+* else to VSSA. The half-scale current on D1 is fixed, so the slow mirror
+* diode node never moves with the code.
+XDAC0 VDDA IDAC CELL0 hantrim_dac_x1
+XDAC1 VDDA IDAC CELL1 hantrim_dac_x2
+XDAC2 VDDA IDAC CELL2 hantrim_dac_x4
+XDAC3 VDDA IDAC CELL3 hantrim_dac_x8
+XDAC4 VDDA IDAC CELL4 hantrim_dac_x16
+XDAC5 VDDA IDAC CELL5 hantrim_dac_x32
+XDACH VDDA IDAC D1    hantrim_dac_x32
+
+XST0 CELL0 TRIM0 TRIMB0 D2 VDDA VSSA hantrim_dac_steer
+XST1 CELL1 TRIM1 TRIMB1 D2 VDDA VSSA hantrim_dac_steer
+XST2 CELL2 TRIM2 TRIMB2 D2 VDDA VSSA hantrim_dac_steer
+XST3 CELL3 TRIM3 TRIMB3 D2 VDDA VSSA hantrim_dac_steer
+XST4 CELL4 TRIM4 TRIMB4 D2 VDDA VSSA hantrim_dac_steer
+XST5 CELL5 TRIM5 TRIMB5 D2 VDDA VSSA hantrim_dac_steer
+
+XIT0 TRIM0 TRIMB0 VDDA VSSA hantrim_inv
+XIT1 TRIM1 TRIMB1 VDDA VSSA hantrim_inv
+XIT2 TRIM2 TRIMB2 VDDA VSSA hantrim_inv
+XIT3 TRIM3 TRIMB3 VDDA VSSA hantrim_inv
+XIT4 TRIM4 TRIMB4 VDDA VSSA hantrim_inv
+XIT5 TRIM5 TRIMB5 VDDA VSSA hantrim_inv
+
+* ------------------------------------------------------------ second stage
+* MP_OUT, 8 units of W/L = 2 for about 7.5 uA at Vsg near 0.55 V
+XMO1 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO2 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO3 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO4 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO5 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO6 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO7 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO8 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Miller capacitor into the cascode source, about 1 pF
+* Returning Cc to D2 rather than G2 keeps G2 referred to VDDA for PSRR.
+XCC  VBG CCB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XSMN CCB CALB D2 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSMP CCB CAL  D2 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* G1 to G2, open during calibration
+XSGN G2 CALB G1 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGP G2 CAL  G1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Hold capacitor, 2 pF to VDDA, keeps MP_OUT running while G1 is away
+XCH  VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ------------------------------------------------------------ control
+XICAL CAL CALB VDDA VSSA hantrim_inv
+
+* Wire loads
+Cwire_g1  G1  VSSA 10f  $ estimate, dropped when drawn
+Cwire_g2  G2  VSSA 20f  $ estimate, dropped when drawn
+Cwire_inp INP VSSA 10f  $ estimate, dropped when drawn
+Cwire_inn INN VSSA 10f  $ estimate, dropped when drawn
+
+.ends hantrim_opamp
+
+* ---------------------------------------------------------------- DAC parts
+* One unit: about 2.2 nA, 1/286 of the reference leg by W/L (L = 20 um is the longest modelled)
+.subckt hantrim_dac_x1 VDDA IDAC OUT
+XMU OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends hantrim_dac_x1
+
+.subckt hantrim_dac_x2 VDDA IDAC OUT
+XU1 VDDA IDAC OUT hantrim_dac_x1
+XU2 VDDA IDAC OUT hantrim_dac_x1
+.ends hantrim_dac_x2
+
+.subckt hantrim_dac_x4 VDDA IDAC OUT
+XU1 VDDA IDAC OUT hantrim_dac_x2
+XU2 VDDA IDAC OUT hantrim_dac_x2
+.ends hantrim_dac_x4
+
+.subckt hantrim_dac_x8 VDDA IDAC OUT
+XU1 VDDA IDAC OUT hantrim_dac_x4
+XU2 VDDA IDAC OUT hantrim_dac_x4
+.ends hantrim_dac_x8
+
+.subckt hantrim_dac_x16 VDDA IDAC OUT
+XU1 VDDA IDAC OUT hantrim_dac_x8
+XU2 VDDA IDAC OUT hantrim_dac_x8
+.ends hantrim_dac_x16
+
+.subckt hantrim_dac_x32 VDDA IDAC OUT
+XU1 VDDA IDAC OUT hantrim_dac_x16
+XU2 VDDA IDAC OUT hantrim_dac_x16
+.ends hantrim_dac_x32
+
+* Steering pair: bit high sends the cell to OUT, low to VSSA
+.subckt hantrim_dac_steer CELL BIT BITB OUT VDDA VSSA
+XMS CELL BITB OUT  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD CELL BIT  VSSA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends hantrim_dac_steer
+
+* Logic inverter, minimum size
+.subckt hantrim_inv A Y VDDA VSSA
+XMP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends hantrim_inv
