@@ -14,6 +14,29 @@ XPG2 G2 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * ------------------------------------------------------------ VBN
 XPN  VBN G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Floor from VBG through 2 MOhm, about 0.3 uA. Without it a large move
+* of G2 (start-up overshoot, injection) starves the tail below the trim
+* DAC's current, the cascodes cut off and the loop falls to the dead state.
+XRFN1 VBG rfn1 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN2 rfn1 rfn2 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN3 rfn2 rfn3 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN4 rfn3 rfn4 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN5 rfn4 rfn5 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN6 rfn5 rfn6 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN7 rfn6 rfn7 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN8 rfn7 rfn8 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN9 rfn8 rfn9 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN10 rfn9 rfn10 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN11 rfn10 rfn11 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN12 rfn11 rfn12 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN13 rfn12 rfn13 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN14 rfn13 rfn14 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN15 rfn14 rfn15 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN16 rfn15 rfn16 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN17 rfn16 rfn17 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN18 rfn17 rfn18 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN19 rfn18 rfn19 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFN20 rfn19 VBN VSSA sky130_fd_pr__res_high_po w=1 l=300
 XMN  VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN  VBN ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -21,6 +44,28 @@ XDN  VBN ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * Two stacked bias units put VBC near 1.25 V, so the cascode sources sit
 * near 0.75 V, 0.3 V over the tail.
 XPC  VBC G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Floor from VDDA through 2 MOhm, opened in power-down
+XFC  VBCF ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRFC1 VBCF rfc1 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC2 rfc1 rfc2 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC3 rfc2 rfc3 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC4 rfc3 rfc4 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC5 rfc4 rfc5 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC6 rfc5 rfc6 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC7 rfc6 rfc7 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC8 rfc7 rfc8 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC9 rfc8 rfc9 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC10 rfc9 rfc10 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC11 rfc10 rfc11 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC12 rfc11 rfc12 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC13 rfc12 rfc13 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC14 rfc13 rfc14 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC15 rfc14 rfc15 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC16 rfc15 rfc16 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC17 rfc16 rfc17 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC18 rfc17 rfc18 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC19 rfc18 rfc19 VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRFC20 rfc19 VBC VSSA sky130_fd_pr__res_high_po w=1 l=300
 XMC1 VBC VBC VCS VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC2 VCS VCS VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDC  VBC ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -37,38 +82,13 @@ XRV4 VV3 VE  VSSA sky130_fd_pr__res_high_po w=1 l=130
 XQV  VSSA VSSA VE sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ------------------------------------------------------------ IDAC
-* The OTA holds VS at VBG, so the reference PMOS carries VBG over
-* 20 x 98 kOhm of res_high_po (about 0.63 uA). Its gate is IDAC, and the
-* input-referred trim step stays flat over temperature.
-XMT  OTAS VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA  OTAD VS  OTAS VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB  IDAC VBG OTAS VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPA  OTAD OTAD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB  IDAC OTAD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPI  VS IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Miller capacitor across the reference PMOS splits the IDAC and VS poles
-XCM  IDAC VS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* The DAC reference is a bias unit from VBN, so every trim current scales
+* with the op-amp tail and can never outgrow it. A reference taken from
+* VBG across a resistor through an OTA was tried first. It swung far during
+* the start-up overshoot, swamped the first stage and let the core collapse.
+XNI  IDAC VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPI  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XUI  IDAC EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRD1  VS  RD1  VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD2  RD1 RD2  VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD3  RD2 RD3  VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD4  RD3 RD4  VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD5  RD4 RD5  VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD6  RD5 RD6  VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD7  RD6 RD7  VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD8  RD7 RD8  VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD9  RD8 RD9  VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD10 RD9 RD10 VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD11 RD10 RD11 VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD12 RD11 RD12 VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD13 RD12 RD13 VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD14 RD13 RD14 VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD15 RD14 RD15 VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD16 RD15 RD16 VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD17 RD16 RD17 VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD18 RD17 RD18 VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD19 RD18 RD19 VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRD20 RD19 VSSA VSSA sky130_fd_pr__res_high_po w=1 l=300
 
 * Wire loads
 Cwire_vbn  VBN  VSSA 20f  $ estimate, dropped when drawn

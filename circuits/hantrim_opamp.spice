@@ -81,7 +81,9 @@ XSMP CCB CAL  D2 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XSGN G2 CALB G1 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSGP G2 CAL  G1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Hold capacitor, 2 pF to VDDA, keeps MP_OUT running while G1 is away
+* Hold capacitor, 2 pF to VDDA, keeps MP_OUT running while G1 is away.
+* It also sets the dominant pole at G2; 0.5 pF left the loop unstable
+* with 10 pF on VREF.
 XCH  VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ------------------------------------------------------------ control

@@ -1,0 +1,3 @@
+all: cosim
+
+include rtl/rtl.mk

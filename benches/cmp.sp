@@ -1,0 +1,85 @@
+hantrim_cmp testbench, decisions, threshold and supply current
+* ----------------------------------------------------------------------------
+* cmp.sp  Unit testbench of the calibration comparator
+* ----------------------------------------------------------------------------
+
+.options num_threads=1 reltol=1e-4 chgtol=1e-17
+.param iin=0 inext=0 ripple=0 phase=0
+
+* ============================================================================
+* Supplies
+* ============================================================================
+
+* ripple starts at a zero crossing, delayed by the phase, so the filters see
+* no step at t = 0
+Vsup  vsup   0    dc {vdd}
+Vrip  vdda_s vsup dc 0 sin(0 {ripple} 10meg {phase/360*100n} 0 0)
+Rsup  vdda_s vdda 10
+Vmeas vdda   vdda_dut dc 0
+
+* ============================================================================
+* FSM controls, 125 ns clock
+* ============================================================================
+
+* CAL rises 16 clocks before the first bit and falls after the third
+Vcal cal_s 0 pulse(0 {vddd} 100n 1n 1n 3499n 100u)
+Rcal cal_s cal 1k
+
+* bits start at 2.1, 2.6 and 3.1 us, RST_CMP high for the first clock
+Vrst rst_s 0 pulse(0 {vddd} 2100n 1n 1n 124n 500n)
+Rrst rst_s rst 1k
+
+* ============================================================================
+* Bias and first-stage stand-in
+* ============================================================================
+
+Ibn 0 vbn dc 1u
+Xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* first-stage output, a current into G1 and its cascode and mirror drains
+Iin 0 g1 pwl(0 {iin} 3.1u {iin} 3.101u {inext})
+Cg1 g1 0 50f
+
+* G2 is one MP_OUT unit at 0.93 uA, and G1 is tied to it while CAL is low
+Ig2 g2 0 dc 0.93u
+Xg2 g2 g2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Sg1 g1 g2 0 cal swg1
+.model swg1 sw vt={-vddd/2} vh=0.05 ron=10k roff=1e15
+
+* ============================================================================
+* Comparator and the FSM input
+* ============================================================================
+
+Xdut vdda_dut 0 g1 vbn rst cal cmp hantrim_cmp
+Ccmp cmp 0 10f
+
+.control
+set num_threads=1
+save v(cmp) v(vsup) v(g1) v(g2) v(xdut.d) v(xdut.x) v(xdut.y) v(xdut.vddr) v(xdut.rs) v(vbn) v(xdut.vddi)
+set firsts = ( 38.4e-9 -38.4e-9 38.4e-9 -38.4e-9 0 0 )
+set nexts = ( -2.4e-9 2.4e-9 -0.6e-9 0.6e-9 -0.6e-9 0.6e-9 )
+let k = 1
+repeat 6
+  set f1 = $firsts[$&k]
+  set f2 = $nexts[$&k]
+  set pair = "$f1 $f2"
+  let k = k + 1
+  alterparam iin = $f1
+  alterparam inext = $f2
+  reset
+  tran 0.5n 3.8u 0 1n
+  linearize v(cmp) v(vsup) v(g1) v(g2) v(xdut.d) v(xdut.x) v(xdut.y) v(xdut.vddr) v(xdut.rs) v(vbn) v(xdut.vddi)
+  let c = v(cmp)[6950]
+  let g1r = v(g1)[6450]
+  let g2r = v(g2)[6450]
+  let g1s = v(g1)[6950]
+  let g1pre = v(g1)[150]
+  let g1post = v(g1)[400]
+  let dsw = v(xdut.d)[6950] - v(xdut.d)[6450]
+  let xsw = v(xdut.x)[6950] - v(xdut.x)[6450]
+  let rs = v(xdut.rs)[150]
+  echo "in $pair cmp $&c g1reset $&g1r g2 $&g2r dg1 $&g1s d $&dsw x $&xsw g1 around CAL rise $&g1pre $&g1post rs $&rs"
+  wrdata /tmp/cmpwork/mem_{$f1}_{$f2}.txt v(cmp) v(g1) v(xdut.d) v(xdut.x) v(xdut.y) v(xdut.vddr) v(xdut.rs) v(vbn) v(xdut.vddi)
+end
+.endc
+.end

@@ -1,0 +1,234 @@
+hantrim_startup testbench
+* ----------------------------------------------------------------------------
+* detect.sp  Start-up and supply-good detector testbench
+* ----------------------------------------------------------------------------
+.options num_threads=1
+
+* ============================================================================
+* Stimulus parameters
+* ============================================================================
+* The wake run uses the first set, the threshold run (alterparam run=1) the
+* second. The supply is one PWL on fixed time points with values by run.
+.param run      = 0
+.param fin      = 10e6
+.param vbgset   = 1.235
+.param vlow     = 1.35
+.param vhigh    = 1.70
+.param v5       = {run == 0 ? vdd : vlow}
+.param v185     = {run == 0 ? vdd : vhigh}
+.param v370     = {run == 0 ? vdd : vlow}
+.param ripple   = {run == 0 ? 0.15 : 0}
+.param toff1    = {run == 0 ? 40u : 1}
+.param ton1     = {run == 0 ? 42u : 1}
+.param toff2    = {run == 0 ? 60u : 1}
+
+* ============================================================================
+* Supplies
+* ============================================================================
+* 10 Ohm source impedance. The two sines cancel exactly after 10 us because
+* the window holds a whole number of periods at 10 MHz, 100 MHz and 1 GHz.
+Vramp   SRC  0    PWL(0 0 5u {v5} 10u {v5} 185u {v185} 195u {v185} 370u {v370})
+Vrip1   SRC  SR1  SIN(0 {ripple} {fin} 20u)
+Vrip2   SR1  SR2  SIN(0 {-ripple} {fin} 30u)
+Rfin    FIN  0    {fin}
+Rsrc    SR2  VDDA 10
+Vblk    VDDA VDDAB 0
+
+Vdrmp   SRCD 0    PWL(0 0 5u {v5} 10u {v5} 185u {v185} 195u {v185} 370u {v370})
+Rsrcd   SRCD VDDD 10
+
+* enable from a VDDD inverter, control active low
+Vencl   ENCS 0    PWL(0 0 {toff1} 0 {toff1+10n} 1.8 {ton1} 1.8 {ton1+10n} 0 {toff2} 0 {toff2+10n} 1.8)
+Rencl   ENCS ENC  1k
+XMen_p  ENR  ENC  VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen_n  ENR  ENC  0    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Ren     ENR  EN   1k
+Cwire_en EN  0    10f  $ wire estimate
+
+* core reference for the stand-in amplifier
+Vref    REFS 0    {0.75*vbgset}
+Rref    REFS REF  10k
+
+* ============================================================================
+* Device under test
+* ============================================================================
+Vg2     G2    G2B 0
+XDUT    VDDAB 0 G2B VBG EN DONE SUPOK hantrim_startup
+Cld     DONE  0 10f
+Cls     SUPOK 0 10f
+
+* ============================================================================
+* Core stand-in
+* ============================================================================
+* MP_OUT, 8 units
+XMo1    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo2    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo3    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo4    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo5    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo6    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo7    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo8    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* core load, 170 kOhm tapped at 3/4 for the amplifier, and 10 pF
+XRl1    VBG FB  0 sky130_fd_pr__res_high_po w=0.35 l=42.5
+XRl2    FB  0   0 sky130_fd_pr__res_high_po w=0.35 l=127.5
+XCl     VBG 0   sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+
+* weak pull-up and hold capacitor on G2
+XRpu    VDDA G2 0 sky130_fd_pr__res_high_po w=0.35 l=1000
+XChold  VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Amplifier biased by a copy of MP_OUT, so it is dead while the core is.
+XMk     NK   G2  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkd    NK   NK  0    0    sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkt1   KT   NK  0    0    sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkt2   KT   NK  0    0    sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkt3   KT   NK  0    0    sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkt4   KT   NK  0    0    sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMka    KA   FB  KT   0    sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMkb    G2   REF KT   0    sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMkla   KA   KA  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMklb   G2   KA  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCc     G2   VBG sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* power-down of the stand-in, G2 to VDDA
+XMgoff  G2   EN  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ============================================================================
+* Threshold probe
+* ============================================================================
+* A second copy with VBG forced by a slow triangle, to read the core-alive
+* thresholds. Active in the threshold run only.
+Vtp     TPS  0    PWL(0 0 5u {vdd})
+Rtp     TPS  TVDD 10
+Vtpb    TVDD TVDDB 0
+Rtpen   TVDD TEN  1k
+Vtvbg   TVBS 0    PWL(0 0 10u 0.3 180u 1.3 190u 1.3 360u 0.3)
+Rtvbg   TVBS TVBG 10k
+XRtpu   TVDD TG2  0 sky130_fd_pr__res_high_po w=0.35 l=1000
+XTP     TVDDB 0 TG2 TVBG TEN TDONE TSUPOK hantrim_startup
+Ctd     TDONE  0 10f
+Cts     TSUPOK 0 10f
+
+.control
+set num_threads=1
+save v(VDDAB) v(EN) v(VBG) v(DONE) v(SUPOK) i(Vblk) i(Vg2) v(XDUT.PD) v(TVDDB) v(TVBG) v(TDONE)
+
+* ============================================================================
+* Wake run
+* ============================================================================
+* 25 points a ripple period
+let tmaxw = 1/(25*@rfin[resistance])
+alterparam run=0
+reset
+tran 2n 80u 0 $&tmaxw
+* logic levels as a fraction of VDDA, read only above 0.9 V of supply
+let vdn   = v(DONE)/(v(VDDAB)+1m) * (v(VDDAB) gt 0.9)
+let vsk   = v(SUPOK)/(v(VDDAB)+1m) * (v(VDDAB) gt 0.9)
+
+* time to DONE and SUPOK from the ramp start
+let done_us = 999
+let supok_us = 999
+if vecmax(vdn) > 0.5
+  meas tran tdone when vdn=0.5 rise=1
+  let done_us = tdone*1e6
+end
+if vecmax(vsk) > 0.5
+  meas tran tsupok when vsk=0.5 rise=1
+  let supok_us = tsupok*1e6
+end
+echo "done_us = $&done_us"
+echo "supok_us = $&supok_us"
+
+* current after DONE
+meas tran ion avg i(Vblk) from=16u to=19u
+let idd_on_ua = ion*1e6
+echo "idd_on_ua = $&idd_on_ua"
+meas tran vbgon avg v(VBG) from=16u to=19u
+let vbg_v = vbgon
+echo "vbg_v = $&vbg_v"
+
+* ripple, falls of DONE and rises of PD from 20 to 32 us
+let n = length(time)
+let win = (time ge 20u) and (time le 32u)
+let dhi = vdn gt 0.5
+let phi = v(XDUT.PD) gt 0.5
+let dfall = dhi[0,n-2] - dhi[1,n-1]
+let prise = phi[1,n-1] - phi[0,n-2]
+let wcut  = win[1,n-1]
+let nfall = (dfall gt 0.5) * wcut
+let nrise = (prise gt 0.5) * wcut
+let done_refires = mean(nfall)*length(nfall) + mean(nrise)*length(nrise)
+echo "done_refires = $&done_refires"
+let rwin = (time ge 20u) and (time le 30u)
+let ripple_vdda_min = vecmin(v(VDDAB) + 10*(1-rwin))
+let ripple_vdda_max = vecmax(v(VDDAB) * rwin)
+echo "ripple_vdda_min = $&ripple_vdda_min"
+echo "ripple_vdda_max = $&ripple_vdda_max"
+
+* EN low from 40 to 42 us
+let lwin = (time ge 41u) and (time le 42u)
+let en_low_done_v  = vecmax(v(DONE) * lwin)
+let en_low_supok_v = vecmax(v(SUPOK) * lwin)
+echo "en_low_done_v = $&en_low_done_v"
+echo "en_low_supok_v = $&en_low_supok_v"
+let fwin = (time ge 42u) and (time le 50u)
+let restart_fired = vecmax(phi * fwin)
+echo "restart_fired = $&restart_fired"
+let en_restart_us = 999
+let dlate = vdn * (time ge 42u)
+if vecmax(dlate) > 0.5
+  meas tran ten when v(EN)=0.9 rise=1 from=41u
+  meas tran tre when dlate=0.5 rise=1
+  let en_restart_us = (tre - ten)*1e6
+end
+echo "en_restart_us = $&en_restart_us"
+
+* power-down current at the end
+meas tran ipd avg i(Vblk) from=75u to=80u
+let ipd_na = ipd*1e9
+echo "ipd_na = $&ipd_na"
+meas tran ipdg avg i(Vg2) from=75u to=80u
+let ipd_g2_na = ipdg*1e9
+echo "ipd_g2_na = $&ipd_g2_na"
+
+* ============================================================================
+* Threshold run
+* ============================================================================
+alterparam run=1
+reset
+tran 10n 370u 0 50n
+let vsk = v(SUPOK)/(v(VDDAB)+1m) * (v(VDDAB) gt 0.9)
+let supok_up_v = 0
+let supok_down_v = 0
+let sup = vsk * (time ge 10u) * (time le 190u)
+let sdn = vsk * (time ge 190u)
+if vecmax(sup) > 0.5
+  meas tran supok_up find v(VDDAB) when sup=0.5 rise=1
+  let supok_up_v = supok_up
+end
+if (vecmax(sdn) > 0.5) & (vecmin(sdn + (time lt 200u)) < 0.5)
+  meas tran supok_down find v(VDDAB) when sdn=0.5 fall=1
+  let supok_down_v = supok_down
+end
+echo "supok_up_v = $&supok_up_v"
+echo "supok_down_v = $&supok_down_v"
+
+let tdn = v(TDONE)/(v(TVDDB)+1m)
+let tup = tdn * (time ge 10u) * (time le 190u)
+let tdw = tdn * (time ge 190u)
+let done_up_vbg = 0
+let done_down_vbg = 0
+if vecmax(tup) > 0.5
+  meas tran dup find v(TVBG) when tup=0.5 rise=1
+  let done_up_vbg = dup
+end
+if (vecmax(tdw) > 0.5) & (vecmin(tdw + (time lt 200u)) < 0.5)
+  meas tran ddn find v(TVBG) when tdw=0.5 fall=1
+  let done_down_vbg = ddn
+end
+echo "done_up_vbg = $&done_up_vbg"
+echo "done_down_vbg = $&done_down_vbg"
+.endc
+.end
