@@ -25,8 +25,8 @@ Cload vref 0 10p
 
 .control
 ac dec 20 1e5 2e9
-let vd = 100*mag((v(xdut.xamp.inp)-v(xdut.xamp.inn))/v(vdda))
-let vcs = 100*mag((v(xdut.xamp.inp)+v(xdut.xamp.inn))/2-v(xdut.tail))/mag(v(vdda))
+let vd = 100*mag((v(xdut.inp)-v(xdut.inn))/v(vdda))
+let vcs = 100*mag((v(xdut.inp)+v(xdut.inn))/2-v(xdut.tail))/mag(v(vdda))
 meas ac vd_pct_1meg find vd at=1e6
 meas ac vd_pct_10meg find vd at=1e7
 meas ac vd_pct_100meg find vd at=1e8

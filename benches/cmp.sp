@@ -55,31 +55,25 @@ Ccmp cmp 0 10f
 
 .control
 set num_threads=1
-save v(cmp) v(vsup) v(g1) v(g2) v(xdut.d) v(xdut.x) v(xdut.y) v(xdut.vddr) v(xdut.rs) v(vbn) v(xdut.vddi)
-set firsts = ( 38.4e-9 -38.4e-9 38.4e-9 -38.4e-9 0 0 )
-set nexts = ( -2.4e-9 2.4e-9 -0.6e-9 0.6e-9 -0.6e-9 0.6e-9 )
-let k = 1
-repeat 6
-  set f1 = $firsts[$&k]
-  set f2 = $nexts[$&k]
-  set pair = "$f1 $f2"
-  let k = k + 1
+save v(cmp) v(vsup)
+foreach f1 38.4e-9 -38.4e-9 0
   alterparam iin = $f1
-  alterparam inext = $f2
-  reset
-  tran 0.5n 3.8u 0 1n
-  linearize v(cmp) v(vsup) v(g1) v(g2) v(xdut.d) v(xdut.x) v(xdut.y) v(xdut.vddr) v(xdut.rs) v(vbn) v(xdut.vddi)
-  let c = v(cmp)[6950]
-  let g1r = v(g1)[6450]
-  let g2r = v(g2)[6450]
-  let g1s = v(g1)[6950]
-  let g1pre = v(g1)[150]
-  let g1post = v(g1)[400]
-  let dsw = v(xdut.d)[6950] - v(xdut.d)[6450]
-  let xsw = v(xdut.x)[6950] - v(xdut.x)[6450]
-  let rs = v(xdut.rs)[150]
-  echo "in $pair cmp $&c g1reset $&g1r g2 $&g2r dg1 $&g1s d $&dsw x $&xsw g1 around CAL rise $&g1pre $&g1post rs $&rs"
-  wrdata /tmp/cmpwork/mem_{$f1}_{$f2}.txt v(cmp) v(g1) v(xdut.d) v(xdut.x) v(xdut.y) v(xdut.vddr) v(xdut.rs) v(vbn) v(xdut.vddi)
+  set lo = -4e-9
+  set hi = 4e-9
+  repeat 9
+    let val = 0.5 * ($lo + $hi)
+    alterparam inext = $&val
+    reset
+    tran 0.5n 3.5u 0 1n
+    linearize v(cmp) v(vsup)
+    if v(cmp)[6950] gt 0.5 * v(vsup)[6950]
+      set hi = $&val
+    else
+      set lo = $&val
+    end
+  end
+  let thr = 0.5 * ($lo + $hi) * 1e9
+  echo "memthr_{$f1} = $&thr"
 end
 .endc
 .end

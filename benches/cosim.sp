@@ -161,9 +161,9 @@ let win = (time gt 5u) * (time lt 20u)
 let ok = ok * (vecmax(v(valid) * win) lt h)
 
 * search restarted and locked
-let win = (time gt 6.5u) * (time lt 7u)
+let win = (time gt 8.5u) * (time lt 9u)
 let ok = ok * (vecmin(v(cal) + 10 * (1 - win)) gt h)
-let win = (time gt 21u) * (time lt 22u)
+let win = (time gt 21.5u) * (time lt 22u)
 let ok = ok * (vecmin(v(valid) + 10 * (1 - win)) gt h)
 let ok = ok * (vecmin(v(code) + 100 * (1 - win)) eq 22) * (vecmax(v(code) * win) eq 22)
 
@@ -205,12 +205,12 @@ let reset_ok = reset_ok * (vecmax((v(cal) + v(rst_cmp) + v(valid)) * win) lt h)
 echo "reset_ok = $&reset_ok"
 
 * first search locked on the first target
-let win = (time gt 16u) * (time lt 17u)
+let win = (time gt 16.5u) * (time lt 17u)
 let ok = ok * (vecmin(v(valid) + 10 * (1 - win)) gt h)
 let ok = ok * (vecmin(v(code) + 100 * (1 - win)) eq 13) * (vecmax(v(code) * win) eq 13)
 
 * second search ran and locked on the new target
-let win = (time gt 18u) * (time lt 19u)
+let win = (time gt 20.5u) * (time lt 21u)
 let ok = ok * (vecmax(v(cal) * win) gt h)
 let win = time gt 34.5u
 let ok = ok * (vecmin(v(valid) + 10 * (1 - win)) gt h)

@@ -30,15 +30,17 @@ hantrim_startup testbench
 Vramp   SRC  0    PWL(0 0 5u {v5} 10u {v5} 185u {v185} 195u {v185} 370u {v370})
 Vrip1   SRC  SR1  SIN(0 {ripple} {fin} 20u)
 Vrip2   SR1  SR2  SIN(0 {-ripple} {fin} 30u)
-Rfin    FIN  0    {fin}
 Rsrc    SR2  VDDA 10
 Vblk    VDDA VDDAB 0
+
+* Rfin carries fin into the control block as its resistance.
+Rfin    FIN  0    {fin}
 
 Vdrmp   SRCD 0    PWL(0 0 5u {v5} 10u {v5} 185u {v185} 195u {v185} 370u {v370})
 Rsrcd   SRCD VDDD 10
 
 * enable from a VDDD inverter, control active low
-Vencl   ENCS 0    PWL(0 0 {toff1} 0 {toff1+10n} 1.8 {ton1} 1.8 {ton1+10n} 0 {toff2} 0 {toff2+10n} 1.8)
+Vencl   ENCS 0    PWL(0 0 {toff1} 0 {toff1+10n} {vddd} {ton1} {vddd} {ton1+10n} 0 {toff2} 0 {toff2+10n} {vddd})
 Rencl   ENCS ENC  1k
 XMen_p  ENR  ENC  VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMen_n  ENR  ENC  0    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -169,16 +171,17 @@ echo "ripple_vdda_max = $&ripple_vdda_max"
 
 * EN low from 40 to 42 us
 let lwin = (time ge 41u) and (time le 42u)
-let en_low_done_v  = vecmax(v(DONE) * lwin)
-let en_low_supok_v = vecmax(v(SUPOK) * lwin)
-echo "en_low_done_v = $&en_low_done_v"
-echo "en_low_supok_v = $&en_low_supok_v"
+let en_low_done_mv  = vecmax(v(DONE) * lwin)*1e3
+let en_low_supok_mv = vecmax(v(SUPOK) * lwin)*1e3
+echo "en_low_done_mv = $&en_low_done_mv"
+echo "en_low_supok_mv = $&en_low_supok_mv"
 let fwin = (time ge 42u) and (time le 50u)
 let restart_fired = vecmax(phi * fwin)
 echo "restart_fired = $&restart_fired"
 let en_restart_us = 999
 let dlate = vdn * (time ge 42u)
-if vecmax(dlate) > 0.5
+let enlate = v(EN) * (time ge 41u)
+if (vecmax(dlate) > 0.5) & (vecmax(enlate) > 0.9) & (vecmin(v(EN) + 2*(1-lwin)) < 0.9)
   meas tran ten when v(EN)=0.9 rise=1 from=41u
   meas tran tre when dlate=0.5 rise=1
   let en_restart_us = (tre - ten)*1e6

@@ -10,7 +10,8 @@
 * ------------------------------------------------------------ enable
 XIEP ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIEN ENB EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPG2 G2 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Long and narrow, so its leakage at 110 C does not walk the held G2
+XPG2 G2 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------ VBN
 XPN  VBN G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -87,7 +88,7 @@ XQV  VSSA VSSA VE sky130_fd_pr__pnp_05v5_W3p40L3p40
 * VBG across a resistor through an OTA was tried first. It swung far during
 * the start-up overshoot, swamped the first stage and let the core collapse.
 XNI  IDAC VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPI  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPI  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=14.5 l=1 ad=4.2 as=4.2 pd=29.58 ps=29.58
 XUI  IDAC EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Wire loads

@@ -71,9 +71,10 @@ XMO6 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.5
 XMO7 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO8 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller capacitor into the cascode source, about 1 pF
+* Miller capacitor into the cascode source, about 1.5 pF (1 pF left 38
+* degrees at ff_hot with 10 pF on VREF)
 * Returning Cc to D2 rather than G2 keeps G2 referred to VDDA for PSRR.
-XCC  VBG CCB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCC  VBG CCB sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XSMN CCB CALB D2 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSMP CCB CAL  D2 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1,0 +1,71 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+Hantrim design review
+=====================
+
+1. Findings on the architecture plan
+------------------------------------
+
+The plan was reviewed before design work by reading and hand calculation, with no simulation. The table below holds each finding, its severity, the fix and the run that covers it. "tt" means the run has been made at the typical corner on the schematic; other corners are named where they have been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No resistor ratio puts the core top at both 1.200 V and its zero-TC point.
+     - blocks function or tc
+     - VBG is regulated near its zero-TC point (about 1.235 V) and VREF is a divider of the same res_high_po units (245/252).
+     - wake at tt (function_tt, function); tc bench not built yet
+   * - 2
+     - Offset gain is 28, so the trim step and range did not close, and a PTAT DAC step grows with temperature.
+     - risks tc
+     - Pair and mirror 400 um2 a side, step near 0.08 mV and range above 2.5 mV. The flat-step reference (VBG across res_high_po) is not in this cut, see doc/failures/bias-dac-reference-collapse.md.
+     - offset (codes 0, 32, 63), trim at tt; tc bench not built yet
+   * - 3
+     - pfet_01v8 has no headroom at ss_cold.
+     - blocks ss_cold
+     - Mirror, MP_OUT, its copies and the replica are pfet_01v8_lvt.
+     - wake and stb at ss_cold in signoff run
+   * - 4
+     - Standard-Vt input switches are nearly off at ss_cold.
+     - risks stability and emi
+     - Four identical pfet_01v8_lvt input switches.
+     - stb, balance at tt
+   * - 5
+     - A slow ramp starts the search without headroom.
+     - blocks function on slow ramps
+     - READY is DONE and SUPOK, and the FSM restarts if either falls.
+     - startup with a 1 ms ramp at tt; wake with a 1 ms ramp at ss_cold not run yet
+   * - 6
+     - The comparator threshold was the inverter's trip point.
+     - risks tc and spread
+     - Replica AC-coupled into an auto-zeroed inverter.
+     - trim (30 samples) and cmp at tt
+   * - 7
+     - lvt leakage and long channels left on in power-down.
+     - risks power_down
+     - EN opens every leg, detectors and filters too.
+     - powerdown at ff_hot
+   * - 8
+     - Only the differential ripple was budgeted.
+     - risks emi_shift
+     - vd and vcs both reported; matched junctions at X and Z.
+     - balance and emi at tt
+   * - 9
+     - A 5 us injection window read 94 % of the shift.
+     - risks a false emi pass
+     - 10 us of injection, last 1 us averaged, the drift over the last 2 us printed.
+     - emi at tt
+   * - 10
+     - The model row's tolerance is below one trim step.
+     - risks the model row
+     - The model is compared at fixed codes.
+     - model bench not built yet

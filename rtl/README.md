@@ -4,7 +4,7 @@
 
 The calibration logic trims the op-amp offset with a 6-bit successive-approximation search and then releases the loop. It runs from the 8 MHz clock on the logic supply. `hantrim_logic` combines DONE and SUPOK into READY through a two-flop synchroniser, because both come from the analog domain with no relation to CLK, and instantiates the sequencer `hantrim_cal`. EN low resets every flop asynchronously.
 
-Once READY is seen high, CAL and RST_CMP are asserted for 16 clocks while the loop settles. Each bit then takes four clocks, MSB first. The first clock puts the trial code on TRIM with RST_CMP high, the next two integrate, and CMP is sampled on the fourth clock edge of the bit. CMP high means that the trial code is too high, so the bit under test is cleared, and CMP low keeps it. After the sixth bit RST_CMP is high for one more clock with the final code, so the first stage is brought to the level of G2 before CAL falls. VALID rises 72 clocks after CAL falls, which gives the reference time to settle. The outputs are held when the clock is stopped.
+Once READY is seen high, the FSM waits 16 clocks with CAL low, so the closed loop settles and the hold capacitor on G2 captures its working point. CAL and RST_CMP then rise for four clocks while the inputs move to VCM and the comparator is reset. Each bit then takes four clocks, MSB first. The first clock puts the trial code on TRIM with RST_CMP high, the next two integrate, and CMP is sampled on the fourth clock edge of the bit. CMP high means that the trial code is too high, so the bit under test is cleared, and CMP low keeps it. After the sixth bit RST_CMP is high for one more clock with the final code, so the first stage is brought to the level of G2 before CAL falls. VALID rises 72 clocks after CAL falls, which gives the reference time to settle. The outputs are held when the clock is stopped.
 
 If READY falls before VALID, the search is abandoned and TRIM returns to mid code. If READY falls after VALID, VALID drops. In both cases a new search starts when READY returns.
 
@@ -31,7 +31,8 @@ The sequencer states and their outputs are given in the table below. Every outpu
 | State  | Clocks | TRIM             | CAL | RST_CMP           | VALID |
 |--------|--------|------------------|-----|-------------------|-------|
 | IDLE   | until READY | 100000      | 0   | 0                 | 0     |
-| SETTLE | 16     | 100000           | 1   | 1                 | 0     |
+| SETTLE | 16     | 100000           | 0   | 0                 | 0     |
+| PREP   | 4      | 100000           | 1   | 1                 | 0     |
 | SEARCH | 24     | trial, then decided | 1 | 1 in the first clock of each bit | 0 |
 | CLOSE  | 1      | final code       | 1   | 1                 | 0     |
 | HOLD   | 72     | final code       | 0   | 0                 | 0     |
@@ -42,9 +43,9 @@ The resulting timing is summarised below.
 | Interval                                  | Clocks     | Time at 8 MHz    |
 |-------------------------------------------|------------|------------------|
 | READY change to the sequencer             | 2 to 3     | 0.25 to 0.375 us |
-| CAL high                                  | 41         | 5.125 us         |
+| CAL high                                  | 29         | 3.625 us         |
 | CAL falling to VALID rising               | 72         | 9.0 us           |
-| READY rising to VALID rising              | 115 to 116 | 14.375 to 14.5 us |
+| READY rising to VALID rising              | 119 to 120 | 14.875 to 15.0 us |
 
 After reset TRIM is 100000 and CAL, RST_CMP and VALID are low.
 
@@ -80,10 +81,10 @@ benches/cosim.sp runs the library in ngspice with a stand-in comparator. The sta
 | code_0      | 0        | final code for target 0, clock stopped after VALID           |
 | code_45     | 45       | final code for target 45                                     |
 | code_63     | 63       | final code for target 63                                     |
-| cal_clocks  | 41       | CAL high time                                                |
+| cal_clocks  | 29       | CAL high time                                                |
 | hold_clocks | 72       | CAL falling to VALID rising                                  |
 | rst_pulses  | 7        | RST_CMP pulses in one calibration                            |
-| valid_us    | 14.375 to 14.5 | READY rising to VALID rising, worst of the three runs  |
+| valid_us    | 14.875 to 15.0 | READY rising to VALID rising, worst of the three runs  |
 | restarts_ok | 1        | DONE lost during the search and SUPOK lost after VALID       |
 | reset_ok    | 1        | reset values before EN and while EN is low                   |
 | rerun_ok    | 1        | EN toggled with DONE and SUPOK high, new search to a new target |
