@@ -4,7 +4,7 @@ hantrim_cmp testbench, decisions, threshold and supply current
 * ----------------------------------------------------------------------------
 
 .options num_threads=1 reltol=1e-4 chgtol=1e-17
-.param iin=0 inext=0 ripple=0 phase=0
+.param iin=0 ripple=0 phase=0 tfirst=2100n
 
 * ============================================================================
 * Supplies
@@ -26,7 +26,7 @@ Vcal cal_s 0 pulse(0 {vddd} 100n 1n 1n 3499n 100u)
 Rcal cal_s cal 1k
 
 * bits start at 2.1, 2.6 and 3.1 us, RST_CMP high for the first clock
-Vrst rst_s 0 pulse(0 {vddd} 2100n 1n 1n 124n 500n)
+Vrst rst_s 0 pwl(0 0 100n 0 101n {vddd} {tfirst+125n} {vddd} {tfirst+126n} 0 {tfirst+500n} 0 {tfirst+501n} {vddd} {tfirst+625n} {vddd} {tfirst+626n} 0)
 Rrst rst_s rst 1k
 
 * ============================================================================
@@ -37,7 +37,7 @@ Ibn 0 vbn dc 1u
 Xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * first-stage output, a current into G1 and its cascode and mirror drains
-Iin 0 g1 pwl(0 {iin} 3.1u {iin} 3.101u {inext})
+Iin 0 g1 dc {iin}
 Cg1 g1 0 50f
 
 * G2 is one MP_OUT unit at 0.93 uA, and G1 is tied to it while CAL is low
@@ -56,24 +56,25 @@ Ccmp cmp 0 10f
 .control
 set num_threads=1
 save v(cmp) v(vsup)
-foreach f1 38.4e-9 -38.4e-9 0
-  alterparam iin = $f1
-  set lo = -4e-9
-  set hi = 4e-9
+foreach tf 225 600 1100 2100
+  alterparam tfirst = {$tf}n
+  let ks = ($tf + 375) * 2
+  set lo = -6e-9
+  set hi = 6e-9
   repeat 9
     let val = 0.5 * ($lo + $hi)
-    alterparam inext = $&val
+    alterparam iin = $&val
     reset
-    tran 0.5n 3.5u 0 1n
+    tran 0.5n 2.5u 0 1n
     linearize v(cmp) v(vsup)
-    if v(cmp)[6950] gt 0.5 * v(vsup)[6950]
+    if v(cmp)[ks] gt 0.5 * v(vsup)[ks]
       set hi = $&val
     else
       set lo = $&val
     end
   end
   let thr = 0.5 * ($lo + $hi) * 1e9
-  echo "memthr_{$f1} = $&thr"
+  echo "firstbit_held_{$tf} = $&thr"
 end
 .endc
 .end

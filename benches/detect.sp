@@ -132,11 +132,11 @@ let vsk   = v(SUPOK)/(v(VDDAB)+1m) * (v(VDDAB) gt 0.9)
 * time to DONE and SUPOK from the ramp start
 let done_us = 999
 let supok_us = 999
-if vecmax(vdn) > 0.5
+if vecmax(vdn) gt 0.5
   meas tran tdone when vdn=0.5 rise=1
   let done_us = tdone*1e6
 end
-if vecmax(vsk) > 0.5
+if vecmax(vsk) gt 0.5
   meas tran tsupok when vsk=0.5 rise=1
   let supok_us = tsupok*1e6
 end
@@ -181,7 +181,7 @@ echo "restart_fired = $&restart_fired"
 let en_restart_us = 999
 let dlate = vdn * (time ge 42u)
 let enlate = v(EN) * (time ge 41u)
-if (vecmax(dlate) > 0.5) & (vecmax(enlate) > 0.9) & (vecmin(v(EN) + 2*(1-lwin)) < 0.9)
+if (vecmax(dlate) gt 0.5) and (vecmax(enlate) gt 0.9) and (vecmin(v(EN) + 2*(1-lwin)) lt 0.9)
   meas tran ten when v(EN)=0.9 rise=1 from=41u
   meas tran tre when dlate=0.5 rise=1
   let en_restart_us = (tre - ten)*1e6
@@ -207,11 +207,11 @@ let supok_up_v = 0
 let supok_down_v = 0
 let sup = vsk * (time ge 10u) * (time le 190u)
 let sdn = vsk * (time ge 190u)
-if vecmax(sup) > 0.5
+if vecmax(sup) gt 0.5
   meas tran supok_up find v(VDDAB) when sup=0.5 rise=1
   let supok_up_v = supok_up
 end
-if (vecmax(sdn) > 0.5) & (vecmin(sdn + (time lt 200u)) < 0.5)
+if (vecmax(sdn) gt 0.5) and (vecmin(sdn + (time lt 200u)) lt 0.5)
   meas tran supok_down find v(VDDAB) when sdn=0.5 fall=1
   let supok_down_v = supok_down
 end
@@ -223,11 +223,11 @@ let tup = tdn * (time ge 10u) * (time le 190u)
 let tdw = tdn * (time ge 190u)
 let done_up_vbg = 0
 let done_down_vbg = 0
-if vecmax(tup) > 0.5
+if vecmax(tup) gt 0.5
   meas tran dup find v(TVBG) when tup=0.5 rise=1
   let done_up_vbg = dup
 end
-if (vecmax(tdw) > 0.5) & (vecmin(tdw + (time lt 200u)) < 0.5)
+if (vecmax(tdw) gt 0.5) and (vecmin(tdw + (time lt 200u)) lt 0.5)
   meas tran ddn find v(TVBG) when tdw=0.5 fall=1
   let done_down_vbg = ddn
 end

@@ -20,6 +20,9 @@ XRES  vbg tapp x tapn y z vref 0 hantrim_res
 XPNP  x z 0 hantrim_pnp
 XAMP  vdda 0 tail d1 d2 inp inn tapp tapn vcm vbg g1 g2 vbn vbc idac cal t0 t1 t2 t3 t4 t5 hantrim_opamp
 XBIAS vdda 0 g2 vbg vbn vbc vcm idac en enb hantrim_bias
+XSTART vdda 0 g2 vbg en done supok hantrim_startup
+XCMP  vdda 0 g1 vbn rst cal cmp hantrim_cmp
+Vrst rst 0 0
 Cload vref 0 10p
 .nodeset v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=1.0 v(tapn)=1.0 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.71 v(z)=0.65
 

@@ -3,62 +3,9 @@ Hantrim wake from a supply ramp with the calibration FSM
 * wake.sp  Supply ramp, start-up, calibration and settling
 * ---------------------------------------------------------------------------
 .param tramp=5u
+.param ripple=0
+.param fin=1e7
 .options num_threads=1
 
-* ------------------------------------------------------------ supplies
-Vdda vdda_s 0 pwl(0 0 {tramp} {vdd})
-Rdda vdda_s vdda 10
-Vddd vddd_s 0 pwl(0 0 {tramp} {vddd})
-Rddd vddd_s vddd 10
-Cddd vddd 0 1p
-
-* ------------------------------------------------------------ enable and clock
-* EN is tied high in the always-on domain, so it follows VDDD. The clock
-* stops once VALID is seen, as the system would stop it.
-Ven en_s 0 pwl(0 0 {tramp} {vddd})
-Ren en_s en 1k
-Vclk clk_raw 0 pulse(0 {vddd} 100n 1n 1n 61.5n 125n)
-Bclk clk_s 0 v = v(clk_raw) * (v(valid) < 0.9 ? 1 : 0)
-Rclk clk_s clk 200
-Cclk clk 0 20f
-
-* ------------------------------------------------------------ macro and logic
-XDUT vdda 0 en vref done supok cmp cal rst t0 t1 t2 t3 t4 t5 hantrim_core
-XLOG vddd 0 clk en done supok cmp t0 t1 t2 t3 t4 t5 cal rst valid hantrim_logic_io
-Cload vref 0 10p
-
-.include ../circuits/hantrim_core.spice
-.include include/logic.spi
-
-.control
-save vdda vref done supok cal rst valid t0 t1 t2 t3 t4 t5 i(vdda) xdut.vbg xdut.g2
-tran 5n 45u uic
-
-* final value and settling
-meas tran vref_v avg v(vref) from=40u to=45u
-let err = abs(v(vref) - vref_v)
-meas tran wake_s when err=1m cross=last
-let wake_us = wake_s*1e6
-echo "wake_us = $&wake_us"
-
-* VALID against the settled reference
-meas tran valid_s when v(valid)=0.9 rise=1
-meas tran vref_at_valid find v(vref) at=valid_s
-let valid_us = valid_s*1e6
-let valid_err_mv = abs(vref_at_valid - vref_v)*1e3
-echo "valid_us = $&valid_us"
-echo "valid_err_mv = $&valid_err_mv"
-
-* idle current with the clock stopped
-meas tran idd_a avg i(vdda) from=40u to=45u
-let idd_ua = -idd_a*1e6
-echo "idd_ua = $&idd_ua"
-
-* trim code at the end
-let code = (v(t0) gt 0.9) + 2*(v(t1) gt 0.9) + 4*(v(t2) gt 0.9) + 8*(v(t3) gt 0.9) + 16*(v(t4) gt 0.9) + 32*(v(t5) gt 0.9)
-meas tran code_final find code at=44u
-let trim_code = code_final
-echo "trim_code = $&trim_code"
-wrdata wake_waveforms.txt v(vdda) v(done) v(supok) v(cal) v(rst) code v(vref) v(valid)
-.endc
+.include include/wake_body.spi
 .end

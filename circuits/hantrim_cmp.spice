@@ -96,7 +96,7 @@ XCc      D    X         sky130_fd_pr__cap_mim_m3_1 w=5  l=5      $ 50 fF, about 
 
 XMinvh   HI   CALB    VDDI VDDI sky130_fd_pr__pfet_01v8    w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ header, small drop
 XMinvp   Y    X       HI   VDDI sky130_fd_pr__pfet_01v8    w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ std Vt, long L, low current
-XMinvn   Y    X       VSSA VSSA sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ std Vt, long L, low current
+XMinvn   Y    X       VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ lvt for gm at ss_cold, long L
 
 * The auto-zero switch stays closed while CAL is low, with X parked at VSSA,
 * so nothing across it leaks.

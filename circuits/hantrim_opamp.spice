@@ -99,7 +99,7 @@ Cwire_inn INN VSSA 10f  $ estimate, dropped when drawn
 .ends hantrim_opamp
 
 * ---------------------------------------------------------------- DAC parts
-* One unit: about 2.2 nA, 1/286 of the reference leg by W/L (L = 20 um is the longest modelled)
+* One unit, about 1.7 nA, a 1/34 copy of the reference diode in hantrim_bias
 .subckt hantrim_dac_x1 VDDA IDAC OUT
 XMU OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends hantrim_dac_x1
