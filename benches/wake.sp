@@ -5,6 +5,7 @@ Hantrim wake from a supply ramp with the calibration FSM
 .param tramp=5u
 .param ripple=0
 .param fin=1e7
+.param tmax=5n
 .options num_threads=1
 
 .include include/wake_body.spi

@@ -7,6 +7,7 @@ Hantrim wake with supply injection throughout
 .param tramp=5u
 .param ripple=0.15
 .param fin=1e7
+.param tmax=5n
 .options num_threads=1
 
 .include include/wake_body.spi

@@ -69,3 +69,48 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - risks the model row
      - The model is compared at fixed codes.
      - model bench not built yet
+
+2. Cases from the second review
+-------------------------------
+
+A second reading of the plan raised five cases. The table gives what each one showed on the transistors and how it is held now. The rows named in the last column are project rows of signoff/hantrim.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Case
+     - Held for the plan
+     - Fix or state
+     - Covered by
+   * - 1
+     - Supply ripple during the search can move decisions by several steps.
+     - yes
+     - The comparator inverter runs from an RC-filtered supply. With 150 mV at 10 MHz on VDDA through the whole wake, the search still ends 6 codes off at tt (VREF 1.1904 V against 1.2029 V quiet). Still open.
+     - wake_under_injection (wake_noisy at 10 and 100 MHz); 1 GHz not run
+   * - 2
+     - The slow mirror diode node carries half of every DAC step, so a search bit can be kept wrongly.
+     - yes
+     - The half-scale current on D1 is fixed and only the cells on the output leg are steered (to D2 or VSSA). The trim bench runs the FSM's own 8 MHz sequence in one continuous transient.
+     - trim (spread), wake
+   * - 3
+     - On a slow ramp the search could run near 1.5 V without headroom.
+     - yes
+     - SUPOK rises at 1.50 to 1.60 V, judged against VBG, and the FSM restarts if READY falls.
+     - supok_threshold (detect), wake_slow_ramp (wake_slow, 1 ms ramp, every corner)
+   * - 4
+     - VALID had no defined timing.
+     - yes
+     - VALID rises 72 clocks after CAL falls.
+     - valid_after_settling, valid_time (wake)
+   * - 5
+     - A wake by EN at a constant supply could start from a stale READY.
+     - yes
+     - EN low discharges both detector filters, so DONE and SUPOK fall and the start-up fires again.
+     - wake_by_enable (enwake, EN low for 2 us and 20 us)
+
+3. Bounds that cannot both hold
+-------------------------------
+
+The plan asks for a trim step of at most 0.08 mV and a range of at least +/- 2.5 mV with six bits. Sixty-three steps give +/- 2.5 mV only for a step between 0.0794 and 0.080 mV, a window of under 1 %. The step moves by more than that over process and temperature, so the project rows trim_step and trim_range cannot both hold at every corner (offset bench: 71, 79 and 93 uV at ss_cold, tt and ff_hot). A seventh bit, or a smaller offset budget, is needed, and both rows stay open until then.

@@ -27,7 +27,7 @@ Cload vref 0 10p
 .include ../../circuits/hantrim_core.spice
 .include logic.spi
 
-.tran {min(5n, 0.04/fin)} {tramp + 40u} 0 {min(5n, 0.04/fin)} uic
+.tran {min(tmax, 0.04/fin)} {tramp + 40u} 0 {min(tmax, 0.04/fin)} uic
 
 .control
 save vdda vref done supok cal rst valid t0 t1 t2 t3 t4 t5 i(vdda) xdut.vbg xdut.g2

@@ -4,4 +4,4 @@ Without a dummy, the reset switch between G1 and D (pfet_01v8_lvt, W = 0.84 um, 
 
 The reset edge is a few hundred ps, much faster than the replica's diode loop (about 5 ns), so the channel charge released while the switch is still conducting divides between G1 and D in the ratio of their capacitance. About 85 % of it stays on G1, not the half that a half-size dummy assumes.
 
-The dummy is now W = 0.42 um and L = 0.6 um, tuned at tt. The threshold is +0.30 nA at tt, +0.08 nA at ss_cold and +0.61 nA at ff_hot.
+The dummy is now W = 0.42 um and L = 0.6 um, tuned at tt. The threshold is +0.22 nA at tt, -0.39 nA at ss_cold and +0.53 nA at ff_hot.

@@ -4,4 +4,4 @@ With the filtered replica source, a search on the cmp bench for the threshold of
 
 An lvt NMOS clamp from the replica's source to D, with its gate on G1, now carries the sink current whenever G1 cuts the replica off, so the leg draws the same current from the filter whatever the input. The rise of VDDR after +16 LSB fell to about 2 mV.
 
-The threshold after two bits at +16 LSB and at -16 LSB is +0.21 and +0.65 nA at tt, -0.27 and -0.30 nA at ss_cold, and +0.95 and +1.05 nA at ff_hot. What is left comes from the charge that D and G1 draw from the filter while they move. In a search the residue shrinks from bit to bit, so this error stays well below the residue that each bit resolves.
+The threshold after two bits at +16 LSB and at -16 LSB is now +0.23 and +0.66 nA at tt, -0.51 and -0.09 nA at ss_cold, and +0.99 and +1.02 nA at ff_hot, against +0.24, -0.24 and +0.57 nA after two bits at zero. What is left comes from the charge that D and G1 draw from the filter while they move. In a search the residue shrinks from bit to bit, so this error stays well below the residue that each bit resolves.

@@ -4,6 +4,6 @@ The replica stage first took its source from VDDA through one RC section (30 kOh
 
 The cause is that G1 is held against VSSA once the reset opens, while the replica compares it with its own source. The reset samples the source ripple at the moment it opens, and for the rest of the bit the difference between the ripple and that sample acts as a gate-source input. Its size depends only on the ripple left on the source and on G1's capacitance to VSSA, so no sizing inside the replica helps.
 
-The source is now fed through two RC sections (2 x 15 kOhm, 2 x about 8 pF of nfet_01v8 gate capacitance). The spread of the threshold over four ripple phases is -0.36 to +0.86 nA at tt, -1.27 to +1.02 nA at ss_cold and +0.02 to +0.86 nA at ff_hot. The filter drops about 31 mV at 1 uA, which puts G1 about 46 mV below G2 at the end of a reset.
+The source is now fed through two RC sections (2 x 15 kOhm, 2 x about 8 pF of nfet_01v8 gate capacitance). Over four ripple phases the threshold now spans -0.39 to +0.77 nA at tt, -0.95 to +0.48 nA at ss_cold and -0.05 to +0.80 nA at ff_hot. The filter drops about 31 mV at 1 uA, which puts G1 about 46 mV below G2 at the end of a reset.
 
 A bench that started the sine at its peak stepped the filter at t = 0 and gave false results with a large filter capacitor. The ripple now starts at a zero crossing and the phase is set by its delay.
