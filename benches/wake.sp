@@ -9,4 +9,5 @@ Hantrim wake from a supply ramp with the calibration FSM
 .options num_threads=1
 
 .include include/wake_body.spi
+.include include/wake_measure.spi
 .end

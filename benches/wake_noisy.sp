@@ -3,7 +3,8 @@ Hantrim wake with supply injection throughout
 * wake_noisy.sp  Wake and calibration under 150 mV on VDDA
 * ---------------------------------------------------------------------------
 * The sine sits on VDDA from the first instant, so the search runs under
-* it. Only VREF is judged; the other figures are printed for reference.
+* it. The same wake is then repeated on a quiet supply, and the shift of
+* the settled VREF between the two is printed.
 .param tramp=5u
 .param ripple=0.15
 .param fin=1e7
@@ -11,4 +12,29 @@ Hantrim wake with supply injection throughout
 .options num_threads=1
 
 .include include/wake_body.spi
+
+.tran {min(tmax, 0.04/fin)} {tramp + 40u} 0 {min(tmax, 0.04/fin)} uic
+
+.control
+save vref t0 t1 t2 t3 t4 t5
+run
+let tend = time[length(time)-1]
+let tfinal = tend - 5u
+meas tran vref_v avg v(vref) from=$&tfinal to=$&tend
+let code = (v(t0) gt 0.9) + 2*(v(t1) gt 0.9) + 4*(v(t2) gt 0.9) + 8*(v(t3) gt 0.9) + 16*(v(t4) gt 0.9) + 32*(v(t5) gt 0.9)
+meas tran trim_code find code at=$&tfinal
+set vref_noisy = "$&vref_v"
+
+* quiet reference
+alterparam ripple=0
+reset
+run
+let tend = time[length(time)-1]
+let tfinal = tend - 5u
+meas tran vref_quiet_v avg v(vref) from=$&tfinal to=$&tend
+let code_quiet = (v(t0) gt 0.9) + 2*(v(t1) gt 0.9) + 4*(v(t2) gt 0.9) + 8*(v(t3) gt 0.9) + 16*(v(t4) gt 0.9) + 32*(v(t5) gt 0.9)
+meas tran trim_code_quiet find code_quiet at=$&tfinal
+let shift_pct = 100*abs($vref_noisy - vref_quiet_v)/vref_quiet_v
+echo "shift_pct = $&shift_pct"
+.endc
 .end

@@ -11,4 +11,5 @@ Hantrim wake from a slow supply ramp
 .options num_threads=1
 
 .include include/wake_body.spi
+.include include/wake_measure.spi
 .end

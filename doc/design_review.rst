@@ -8,7 +8,7 @@ Hantrim design review
 1. Findings on the architecture plan
 ------------------------------------
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. The table below holds each finding, its severity, the fix and the run that covers it. "tt" means the run has been made at the typical corner on the schematic; other corners are named where they have been run.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. The table below holds each finding, its severity, the fix and the run that covers it. Every run named is a bench of signoff/hantrim.toml on the schematic, made by `signoff run` at the corners of its row.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - A slow ramp starts the search without headroom.
      - blocks function on slow ramps
      - READY is DONE and SUPOK, and the FSM restarts if either falls.
-     - startup with a 1 ms ramp at tt; wake with a 1 ms ramp at ss_cold not run yet
+     - startup with a 1 ms ramp; wake_slow (1 ms ramp, FSM in the loop) at every corner
    * - 6
      - The comparator threshold was the inverter's trip point.
      - risks tc and spread
@@ -87,7 +87,7 @@ A second reading of the plan raised five cases. The table gives what each one sh
    * - 1
      - Supply ripple during the search can move decisions by several steps.
      - yes
-     - The comparator inverter runs from an RC-filtered supply. With 150 mV at 10 MHz on VDDA through the whole wake, the search still ends 6 codes off at tt (VREF 1.1904 V against 1.2029 V quiet). Still open.
+     - The comparator's inverter and replica run from RC-filtered supplies. With 150 mV at 10 MHz on VDDA through the whole wake, the search still ends 6 codes off at tt (VREF 1.1904 V against 1.2029 V quiet, a shift of 1.04 %). G1 couples to VDDA through the mirror, see doc/failures/cmp-calibration-under-ripple.md. Still open after one attempt.
      - wake_under_injection (wake_noisy at 10 and 100 MHz); 1 GHz not run
    * - 2
      - The slow mirror diode node carries half of every DAC step, so a search bit can be kept wrongly.

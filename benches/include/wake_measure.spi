@@ -1,0 +1,39 @@
+* ---------------------------------------------------------------------------
+* wake_measure.spi  Wake figures from one transient
+* ---------------------------------------------------------------------------
+.tran {min(tmax, 0.04/fin)} {tramp + 40u} 0 {min(tmax, 0.04/fin)} uic
+
+.control
+save vdda vref done supok cal rst valid t0 t1 t2 t3 t4 t5 i(vdda) xdut.vbg xdut.g2
+run
+
+* final value and settling
+let tend = time[length(time)-1]
+let tfinal = tend - 5u
+let tcode = tend - 1u
+meas tran vref_v avg v(vref) from=$&tfinal to=$&tend
+let err = abs(v(vref) - vref_v)
+meas tran wake_s when err=1m cross=last
+let wake_us = wake_s*1e6
+echo "wake_us = $&wake_us"
+
+* VALID against the settled reference
+meas tran valid_s when v(valid)=0.9 rise=1
+meas tran vref_at_valid find v(vref) at=valid_s
+let valid_us = valid_s*1e6
+let valid_err_mv = abs(vref_at_valid - vref_v)*1e3
+echo "valid_us = $&valid_us"
+echo "valid_err_mv = $&valid_err_mv"
+
+* idle current with the clock stopped
+meas tran idd_a avg i(vdda) from=$&tfinal to=$&tend
+let idd_ua = -idd_a*1e6
+echo "idd_ua = $&idd_ua"
+
+* trim code at the end
+let code = (v(t0) gt 0.9) + 2*(v(t1) gt 0.9) + 4*(v(t2) gt 0.9) + 8*(v(t3) gt 0.9) + 16*(v(t4) gt 0.9) + 32*(v(t5) gt 0.9)
+meas tran code_final find code at=$&tcode
+let trim_code = code_final
+echo "trim_code = $&trim_code"
+wrdata wake_waveforms.txt v(vdda) v(done) v(supok) v(cal) v(rst) code v(vref) v(valid)
+.endc
