@@ -8,87 +8,87 @@
 * ------------------------------------------------------------ input switches
 * Four identical lvt PMOS. Standard-Vt devices are nearly off at ss_cold
 * with the taps near 1.04 V, so lvt is used on both inputs alike.
-XSWP  INP CAL  TAPP VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSWN  INN CAL  TAPN VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSCP  INP CALB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSCN  INN CALB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSWP  INP CAL  TAPP VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, overdrive about 0.3 V at ss_cold; L 0.5 for leakage
+XSWN  INN CAL  TAPN VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, overdrive about 0.3 V at ss_cold; L 0.5 for leakage
+XSCP  INP CALB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, overdrive about 0.3 V at ss_cold; L 0.5 for leakage
+XSCN  INN CALB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, overdrive about 0.3 V at ss_cold; L 0.5 for leakage
 
 * ------------------------------------------------------------ first stage
 * Tail, two bias units (about 1 uA a side)
-XMT1 TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2 TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1 TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 1 uA each
+XMT2 TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 1 uA each
 
 XPAIR INP INN D1 D2 TAIL VSSA hantrim_pair
 
 * Cascodes on both drains keep the pair's drains symmetric
-XMC1 DM  VBC D1 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 G1  VBC D2 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1 DM  VBC D1 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 4 keeps Vgs near 0.5 V, D1 and D2 near 0.75 V
+XMC2 G1  VBC D2 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 4 keeps Vgs near 0.5 V, D1 and D2 near 0.75 V
 
 * Mirror load, 4 x 100 um2 a side for the offset budget
-XML1 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XML2 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XML3 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XML4 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XML5 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XML6 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XML7 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XML8 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML1 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 um2 unit, four a side for the offset budget
+XML2 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 um2 unit, four a side for the offset budget
+XML3 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 um2 unit, four a side for the offset budget
+XML4 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 um2 unit, four a side for the offset budget
+XML5 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 um2 unit, four a side for the offset budget
+XML6 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 um2 unit, four a side for the offset budget
+XML7 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 um2 unit, four a side for the offset budget
+XML8 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 um2 unit, four a side for the offset budget
 
 * ------------------------------------------------------------ trim DAC
 * Each cell of 2^k units goes to the output leg (D2) when its bit is set,
 * else to VSSA. The half-scale current on D1 is fixed, so the slow mirror
 * diode node never moves with the code.
-XDAC0 VDDA IDAC CELL0 hantrim_dac_x1
-XDAC1 VDDA IDAC CELL1 hantrim_dac_x2
-XDAC2 VDDA IDAC CELL2 hantrim_dac_x4
-XDAC3 VDDA IDAC CELL3 hantrim_dac_x8
-XDAC4 VDDA IDAC CELL4 hantrim_dac_x16
-XDAC5 VDDA IDAC CELL5 hantrim_dac_x32
-XDACH VDDA IDAC D1    hantrim_dac_x32
+XDAC0 VDDA IDAC CELL0 hantrim_dac_x1  $ binary cell of DAC units
+XDAC1 VDDA IDAC CELL1 hantrim_dac_x2  $ binary cell of DAC units
+XDAC2 VDDA IDAC CELL2 hantrim_dac_x4  $ binary cell of DAC units
+XDAC3 VDDA IDAC CELL3 hantrim_dac_x8  $ binary cell of DAC units
+XDAC4 VDDA IDAC CELL4 hantrim_dac_x16  $ binary cell of DAC units
+XDAC5 VDDA IDAC CELL5 hantrim_dac_x32  $ binary cell of DAC units
+XDACH VDDA IDAC D1    hantrim_dac_x32  $ binary cell of DAC units
 
-XST0 CELL0 TRIM0 TRIMB0 D2 VDDA VSSA hantrim_dac_steer
-XST1 CELL1 TRIM1 TRIMB1 D2 VDDA VSSA hantrim_dac_steer
-XST2 CELL2 TRIM2 TRIMB2 D2 VDDA VSSA hantrim_dac_steer
-XST3 CELL3 TRIM3 TRIMB3 D2 VDDA VSSA hantrim_dac_steer
-XST4 CELL4 TRIM4 TRIMB4 D2 VDDA VSSA hantrim_dac_steer
-XST5 CELL5 TRIM5 TRIMB5 D2 VDDA VSSA hantrim_dac_steer
+XST0 CELL0 TRIM0 TRIMB0 D2 VDDA VSSA hantrim_dac_steer  $ steering pair
+XST1 CELL1 TRIM1 TRIMB1 D2 VDDA VSSA hantrim_dac_steer  $ steering pair
+XST2 CELL2 TRIM2 TRIMB2 D2 VDDA VSSA hantrim_dac_steer  $ steering pair
+XST3 CELL3 TRIM3 TRIMB3 D2 VDDA VSSA hantrim_dac_steer  $ steering pair
+XST4 CELL4 TRIM4 TRIMB4 D2 VDDA VSSA hantrim_dac_steer  $ steering pair
+XST5 CELL5 TRIM5 TRIMB5 D2 VDDA VSSA hantrim_dac_steer  $ steering pair
 
-XIT0 TRIM0 TRIMB0 VDDA VSSA hantrim_inv
-XIT1 TRIM1 TRIMB1 VDDA VSSA hantrim_inv
-XIT2 TRIM2 TRIMB2 VDDA VSSA hantrim_inv
-XIT3 TRIM3 TRIMB3 VDDA VSSA hantrim_inv
-XIT4 TRIM4 TRIMB4 VDDA VSSA hantrim_inv
-XIT5 TRIM5 TRIMB5 VDDA VSSA hantrim_inv
+XIT0 TRIM0 TRIMB0 VDDA VSSA hantrim_inv  $ bit complement
+XIT1 TRIM1 TRIMB1 VDDA VSSA hantrim_inv  $ bit complement
+XIT2 TRIM2 TRIMB2 VDDA VSSA hantrim_inv  $ bit complement
+XIT3 TRIM3 TRIMB3 VDDA VSSA hantrim_inv  $ bit complement
+XIT4 TRIM4 TRIMB4 VDDA VSSA hantrim_inv  $ bit complement
+XIT5 TRIM5 TRIMB5 VDDA VSSA hantrim_inv  $ bit complement
 
 * ------------------------------------------------------------ second stage
 * MP_OUT, 8 units of W/L = 2 for about 7.5 uA at Vsg near 0.55 V
-XMO1 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO2 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO3 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO4 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO5 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO6 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO7 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO8 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XMO2 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XMO3 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XMO4 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XMO5 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XMO6 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XMO7 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XMO8 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
 
 * Miller capacitor into the cascode source, about 1.5 pF (1 pF left 38
 * degrees at ff_hot with 10 pF on VREF)
 * Returning Cc to D2 rather than G2 keeps G2 referred to VDDA for PSRR.
-XCC  VBG CCB sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XSMN CCB CALB D2 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSMP CCB CAL  D2 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCC  VBG CCB sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ 27 x 27 um MIM, 1.5 pF
+XSMN CCB CALB D2 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, Ron well below 1/(2 pi fc Cc)
+XSMP CCB CAL  D2 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, Ron well below 1/(2 pi fc Cc)
 
 * G1 to G2, open during calibration
-XSGN G2 CALB G1 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSGP G2 CAL  G1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGN G2 CALB G1 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, keeps charge on G2 low
+XSGP G2 CAL  G1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, keeps charge on G2 low
 
 * Hold capacitor, 2 pF to VDDA, keeps MP_OUT running while G1 is away.
 * It also sets the dominant pole at G2; 0.5 pF left the loop unstable
 * with 10 pF on VREF.
-XCH  VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCH  VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 32 x 32 um MIM, 2 pF
 
 * ------------------------------------------------------------ control
-XICAL CAL CALB VDDA VSSA hantrim_inv
+XICAL CAL CALB VDDA VSSA hantrim_inv  $ CAL complement
 
 * Wire loads
 Cwire_g1  G1  VSSA 10f  $ estimate, dropped when drawn
@@ -101,7 +101,7 @@ Cwire_inn INN VSSA 10f  $ estimate, dropped when drawn
 * ---------------------------------------------------------------- DAC parts
 * One unit, about 1.7 nA, a 1/34 copy of the reference diode in hantrim_bias
 .subckt hantrim_dac_x1 VDDA IDAC OUT
-XMU OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 8.4 um2, about 1.7 nA in weak inversion
 .ends hantrim_dac_x1
 
 .subckt hantrim_dac_x2 VDDA IDAC OUT
@@ -131,12 +131,12 @@ XU2 VDDA IDAC OUT hantrim_dac_x16
 
 * Steering pair: bit high sends the cell to OUT, low to VSSA
 .subckt hantrim_dac_steer CELL BIT BITB OUT VDDA VSSA
-XMS CELL BITB OUT  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD CELL BIT  VSSA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS CELL BITB OUT  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum lvt, on at ss_cold with the cell near 0.75 V
+XMD CELL BIT  VSSA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ matched to XMS
 .ends hantrim_dac_steer
 
 * Logic inverter, minimum size
 .subckt hantrim_inv A Y VDDA VSSA
-XMP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum logic, 2:1 for balanced edges
+XMN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
 .ends hantrim_inv
