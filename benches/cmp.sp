@@ -41,9 +41,15 @@ Ibn 0 vbn dc 1u
 Xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * first-stage output, a current into G1 and its cascode and mirror drains
-* The current steps from iin to inext as the third bit starts.
+* The current steps from iin to inext as the third bit starts. The four
+* mirror output units put about 16 fF each on G1 against their well and
+* their gate, both at VDDA (tt operating point of one w=10 l=10 unit: 4.4 fF
+* junction, 11.8 fF drain charge), and the op-amp's G1 wire estimate of
+* 10 fF runs over the VDDA well. The cascode drain and the G1-G2 switch put
+* about 5 fF on G1 against VSSA.
 Iin 0 g1 pwl(0 {iin} 3.1u {iin} 3.101u {inext})
-Cg1 g1 0 50f
+Cg1v g1 vdda_dut 75f
+Cg1 g1 0 5f
 
 * G2 is one MP_OUT unit at 0.93 uA, and G1 is tied to it while CAL is low
 Ig2 g2 0 dc 0.93u

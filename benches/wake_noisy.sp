@@ -25,8 +25,9 @@ let code = (v(t0) gt 0.9) + 2*(v(t1) gt 0.9) + 4*(v(t2) gt 0.9) + 8*(v(t3) gt 0.
 meas tran trim_code find code at=$&tfinal
 set vref_noisy = "$&vref_v"
 
-* quiet reference
+* quiet reference, with the step limit of a quiet wake
 alterparam ripple=0
+alterparam fin=1e5
 reset
 run
 let tend = time[length(time)-1]

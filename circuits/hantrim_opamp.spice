@@ -91,7 +91,8 @@ XCH  VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 32 x 32 um MIM, 2 pF
 XICAL CAL CALB VDDA VSSA hantrim_inv  $ CAL complement
 
 * Wire loads
-Cwire_g1  G1  VSSA 10f  $ estimate, dropped when drawn
+* G1 is routed over an n-well tied to VDDA (layout rule, see hantrim_cmp)
+Cwire_g1  G1  VDDA 10f  $ estimate over VDDA well, dropped when drawn
 Cwire_g2  G2  VSSA 20f  $ estimate, dropped when drawn
 Cwire_inp INP VSSA 10f  $ estimate, dropped when drawn
 Cwire_inn INN VSSA 10f  $ estimate, dropped when drawn

@@ -87,8 +87,8 @@ A second reading of the plan raised five cases. The table gives what each one sh
    * - 1
      - Supply ripple during the search can move decisions by several steps.
      - yes
-     - The comparator's inverter and replica run from RC-filtered supplies. With 150 mV at 10 MHz on VDDA through the whole wake, the search still ends 6 codes off at tt (VREF 1.1904 V against 1.2029 V quiet, a shift of 1.04 %). G1 couples to VDDA through the mirror, see doc/failures/cmp-calibration-under-ripple.md. Still open after one attempt.
-     - wake_under_injection (wake_noisy at 10 and 100 MHz); 1 GHz not run
+     - Filtering the comparator's supplies was not enough, because G1 couples to VDDA through the mirror. The replica, the comparator's gain stage and G1's wiring are now all referred to VDDA (G1 is routed over a VDDA n-well, a layout rule of hantrim_opamp and hantrim_cmp). With 150 mV at 10 MHz on VDDA through the whole wake at tt, the search ends at code 30 against 29 quiet, a shift of 0.17 % (wake_noisy, schematic). The comparator alone still misreads one step at some ripple phases (cmp bench, threshold -4.05 to +1.52 nA against a 2.4 nA step), which stays pending. Three attempts are in doc/failures/cmp-calibration-under-ripple.md.
+     - wake_under_injection (wake_noisy at 10 and 100 MHz, every corner), cmp_plus_1lsb_ripple and cmp_minus_1lsb_ripple (cmp); 1 GHz not run
    * - 2
      - The slow mirror diode node carries half of every DAC step, so a search bit can be kept wrongly.
      - yes

@@ -18,7 +18,8 @@ def load_module():
     return module
 
 
-@unittest.skipUnless(importlib.util.find_spec("matplotlib"), "matplotlib is not installed")
+# matplotlib is required: without it the plot module fails to load and these
+# tests fail, they are not skipped.
 class WakePlotReader(unittest.TestCase):
     def test_columns_in_order(self):
         plot_wake = load_module()

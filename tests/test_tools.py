@@ -50,8 +50,8 @@ class MissingTools(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("no sky130A models", done.stderr)
 
-    @unittest.skipUnless(os.environ.get("PDK_ROOT"), "needs the kit to reach the tool checks")
     def test_each_missing_tool(self):
+        self.assertTrue(os.environ.get("PDK_ROOT"), "PDK_ROOT must be set to reach the tool checks")
         for missing in ("ngspice", "verilator", "signoff"):
             with self.subTest(missing=missing):
                 for name in ("ngspice", "verilator", "signoff"):
@@ -61,8 +61,8 @@ class MissingTools(unittest.TestCase):
                 self.assertNotEqual(done.returncode, 0)
                 self.assertIn(f"{missing} is not on PATH", done.stderr)
 
-    @unittest.skipUnless(os.environ.get("PDK_ROOT"), "needs the kit")
     def test_all_present(self):
+        self.assertTrue(os.environ.get("PDK_ROOT"), "PDK_ROOT must be set to reach the tool checks")
         self.add_tools("ngspice", "verilator", "signoff")
         self.assertEqual(check_tools(self.environment()).returncode, 0)
 

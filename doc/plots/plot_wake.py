@@ -30,9 +30,13 @@ def plot(time_us, waves, title, target):
     axes[0].plot(time_us, waves["VDDA"], color="black")
     axes[0].set_ylabel("VDDA (V)")
 
-    for offset, name in enumerate(["DONE", "SUPOK", "CAL", "VALID"]):
-        axes[1].plot(time_us, waves[name] / 1.8 * 0.8 + 1.1 * (3 - offset), label=name)
-        axes[1].text(time_us[-1] * 1.01, 1.1 * (3 - offset) + 0.3, name, fontsize=8)
+    # READY is DONE and SUPOK as the FSM sees it before its two-flop synchroniser
+    waves = dict(waves, READY=np.minimum(waves["DONE"], waves["SUPOK"]))
+    names = ["DONE", "SUPOK", "READY", "CAL", "VALID"]
+    for offset, name in enumerate(names):
+        level = 1.1 * (len(names) - 1 - offset)
+        axes[1].plot(time_us, waves[name] / 1.8 * 0.8 + level, label=name)
+        axes[1].text(time_us[-1] * 1.01, level + 0.3, name, fontsize=8)
     axes[1].set_yticks([])
     axes[1].set_ylabel("logic")
 

@@ -37,13 +37,77 @@ The pins of the macro are listed below.
 
 Every figure below comes from the schematic (no layout is drawn yet) and names the command that made it. The runs are `signoff sim signoff/hantrim.toml BENCH --corner CORNER` unless stated otherwise; the values are read from that run's log.
 
-RESULTS_TABLE
+The table below gives the specification's rows. The figures come from one `signoff run signoff/hantrim.toml` on the schematic (every analog block as transistors, the FSM in d_cosim where the bench needs it), at the corners of each row. No layout is drawn yet, so no figure is from an extracted layout.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|-----|--------|-------|----|---------|--------|
+| function_tt, function | wake.vref_v | 1.188 to 1.212 V at tt, 1.176 to 1.224 V | 1.2029 V | 1.2030 V | 1.2026 V |
+| wake_time | wake.wake_us | at most 25 us | 14.3 us | 14.8 us | 14.6 us |
+| supply_current | wake.idd_ua | at most 30 uA at tt | 14.6 uA | (11.6 uA) | (20.0 uA) |
+| power_down | powerdown.ipd_na | at most 200 nA at ff_hot | | | 84 nA |
+| spread | trim.vref_v, 30 samples | sigma/mean at most 0.5 % | 0.34 % (mean 1.2037 V) | | |
+| stability | stb.pm_deg, 1 pF and 10 pF | at least 45 deg | 74.9, 77.4 deg | 78.8, 80.1 deg | 68.6, 71.7 deg |
+| startup | startup.vref_v, 5 us and 1 ms ramps | 1.14 to 1.26 V | 1.2008 V | 1.1993 V | 1.1977 V |
+| emi_shift at 10 MHz | emi.shift_pct | at most 1 % | 0.0000 % | 0.0001 % | 0.0011 % |
+| emi_shift at 100 MHz | emi.shift_pct | at most 1 % | 0.0035 % | 0.0113 % | 0.0081 % |
+| emi_shift at 1 GHz | emi.shift_pct | at most 1 % (stretch 0.3 %) | 0.027 % | 0.036 % | 0.091 % |
+| emi_refire | emi.refires | 0 | 0 | 0 | 0 |
+| psrr | psrr.psrr_db at 1 MHz | at least 25 dB | 27.5 dB | 26.8 dB | 25.1 dB |
+| tc | tc.tc_ppm | at most 50 ppm/C | not built | | |
+| model | model.vref_error_mv | at most 2 mV | not built | | |
+| noise | noise.vn_1hz_uv, vn_0p1_10hz_uv | reported | not built | | |
+| fsm_bench, fsm_reset | fsm.failures, unknown_outputs | 0 | not built | | |
+| flow rows | flow.* | 0 violations, slack at least 0 | not built | | |
+
+The emi figures sit beside the pair's ripple from the balance bench (ac analysis, ripple at the pair as a share of the VDDA ripple, tt):
+
+| Frequency | emi shift | vd | vcs |
+|-----------|-----------|----|-----|
+| 1 MHz | | 0.195 % | 1.57 % |
+| 10 MHz | 0.0000 % | 0.0053 % | 0.181 % |
+| 100 MHz | 0.0035 % | 0.0214 % | 0.170 % |
+| 1 GHz | 0.027 % | 0.0498 % | 0.200 % |
+
+The project's own rows are checks taken from the design review. Their figures from the same run are given below.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|-----|--------|-------|----|---------|--------|
+| valid_after_settling | wake.valid_err_mv | at most 1 mV | 0.005 mV | 0.008 mV | 0.018 mV |
+| valid_time | wake.valid_us | at most 25 us | 21.7 us | 23.7 us | 20.7 us |
+| wake_by_enable | enwake.wake_us, EN low 2 us and 20 us | at most 25 us | 11.9, 11.9 us | 12.5, 12.4 us | 14.7, 14.8 us |
+| wake_slow_ramp | wake_slow.vref_v, 1 ms ramp | 1.176 to 1.224 V | WAKE_SLOW_TT | 1.2049 V | WAKE_SLOW_FF |
+| wake_under_injection | wake_noisy.shift_pct, 10 MHz | at most 1 % | 1.04 % (open) | | |
+| supok_threshold | detect.supok_up_v | 1.50 to 1.60 V | 1.532 V | 1.530 V | 1.534 V |
+| detector_refire | detect.done_refires | 0 | 0 | 0 | 0 |
+| balance_vd | balance.vd_pct_1g | at most 1 % | 0.050 % | 0.051 % | 0.056 % |
+| trim_step | offset.lsb_uv | at most 80 uV | 78.9 uV | 71.0 uV | 93.1 uV (open) |
+| trim_range | offset.trim_range_mv | at least 5.0 mV | 4.97 mV (open) | 4.47 mV (open) | 5.87 mV |
+
+The supok_threshold figures come from the detect bench, whose stand-in core holds VBG at 1.22 V. The rows marked open are on the pending list with their reasons, and doc/design_review.rst explains why trim_step and trim_range cannot both hold with six bits.
+
+The wake transient at tt is shown below (wake bench, schematic, from `make wake` and `make plots`). It shows the start-up, the six decisions and the settling of VREF.
+
+![Wake at tt](doc/plots/wake_tt.png)
+
+The time of one run of each bench at tt, with one ngspice thread and seven runs in parallel during `signoff run`, is given below.
+
+| Bench | Time of one run |
+|-------|-----------------|
+| wake | 96 s |
+| wake_noisy, 10 MHz and 100 MHz | 104 s and 460 s (noisy wake only) |
+| wake_slow (1 ms ramp) | about 18 min |
+| enwake | 109 s and 155 s |
+| trim, one sample | 28 to 46 s |
+| emi, 10 MHz, 100 MHz and 1 GHz | 14 s, 86 s and 15 min |
+| startup, 5 us and 1 ms | 27 s and 14 s |
+| detect | 18 s |
+| stb, psrr, balance, offset, powerdown, cmp, cosim | under 15 s each |
 
 Rows of the specification that are not met or not built yet are listed in signoff/pending, which `signoff run` prints.
 
 ## 3. Running it
 
-The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45 with its vlnggen script, Verilator, Yosys, Python 3 with NumPy, and the sign-off command `signoff`. signoff is the project's sign-off: only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. Each make target below stops with a clear message and a non-zero exit when `PDK_ROOT`, ngspice, Verilator or signoff is missing.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45 with its vlnggen script, Verilator, Yosys, Python 3 with NumPy and Matplotlib (give another interpreter with `PYTHON=`), and the sign-off command `signoff`. signoff is the project's sign-off: only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. Each make target below stops with a clear message and a non-zero exit when `PDK_ROOT`, ngspice, Verilator or signoff is missing.
 
 The wake simulation at typical, with the FSM in the loop, prints VREF (`vref_v`), the wake time (`wake_us`) and the supply current with the clock stopped (`idd_ua`):
 

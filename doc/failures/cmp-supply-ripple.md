@@ -7,3 +7,5 @@ The cause is that G1 is held against VSSA once the reset opens, while the replic
 The source is now fed through two RC sections (2 x 15 kOhm, 2 x about 8 pF of nfet_01v8 gate capacitance). Over four ripple phases the threshold now spans -0.39 to +0.77 nA at tt, -0.95 to +0.48 nA at ss_cold and -0.05 to +0.80 nA at ff_hot. The filter drops about 31 mV at 1 uA, which puts G1 about 46 mV below G2 at the end of a reset.
 
 A bench that started the sine at its peak stepped the filter at t = 0 and gave false results with a large filter capacitor. The ripple now starts at a zero crossing and the phase is set by its delay.
+
+The filtered replica supply was later removed, because in the macro G1 follows VDDA through the mirror; see cmp-calibration-under-ripple.md.
