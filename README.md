@@ -35,7 +35,7 @@ The pins of the macro are listed below.
 
 ## 2. Results
 
-Every figure below comes from the schematic: every analog block as transistors, the FSM in d_cosim where the bench needs it. No layout is drawn yet, so no figure is from an extracted layout. All figures come from one run, `signoff run signoff/hantrim.toml` as called by `make test` in .ci/run on a fresh clone of commit 44b05af, and are read from the logs of that run at the corners of each row. Later commits changed only the documents and the planted-fault patch, not the circuits, benches or configuration.
+Every figure below comes from the schematic: every analog block as transistors, the FSM in d_cosim where the bench needs it. No layout is drawn yet, so no figure is from an extracted layout. All figures come from one run, `signoff run signoff/hantrim.toml` as called by `make test` in .ci/run on a fresh clone of commit 44b05af, and are read from the logs of that run at the corners of each row. The same run on a fresh clone of 148f25a, which changed only the documents and the planted-fault patch, gave the same values in report.json and in the wake, wake_noisy, wake_slow and enwake logs that were compared, and ended in SIGNOFF OPEN with exit 0.
 
 The table below gives the specification's rows.
 
