@@ -1,9 +1,10 @@
 * ---------------------------------------------------------------------------
 * hantrim_bias.spice  Bias legs from the core current
 * ---------------------------------------------------------------------------
-* Every leg is a copy of one MP_OUT unit, so the bias follows the core's
-* PTAT current and dies with it. EN low takes G2 to VDDA and the bias
-* gates to their off rails.
+* The VBN, VBC and VCM legs are copies of one MP_OUT unit, so they follow
+* the core's PTAT current and die with it. The DAC reference follows VBG
+* over a resistor. EN low takes G2 to VDDA and the bias gates to their off
+* rails.
 
 .subckt hantrim_bias VDDA VSSA G2 VBG VBN VBC VCM IDAC EN ENB
 
@@ -82,69 +83,68 @@ XRV3 VV2 VV3 VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm each
 XRV4 VV3 VE  VSSA sky130_fd_pr__res_high_po w=1 l=130  $ trims VCM onto the tap common mode
 XQV  VSSA VSSA VE sky130_fd_pr__pnp_05v5_W3p40L3p40  $ one core unit
 
+* ------------------------------------------------------------ DAC reference
+* A current conveyor holds RT at VBG, so RT sinks VBG/Rdac and the trim
+* step follows VBG over a res_high_po resistor instead of the PTAT tail.
+* Its output is a copy of the VBG side of a pair whose tail is one VBN unit,
+* so VBR can never carry more than two units, the op-amp's own tail, and
+* the DAC scales down from there. This holds at start-up too.
+XKT  CT   VBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, conveyor tail about 0.9 uA
+XKA  VDDA RT   CT   VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ weak inversion at half the tail, keeps CT near 0.7 V
+XKB  PG   VBG  CT   VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to XKA
+XKD  PG   PG   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MP_OUT unit as the diode
+XKP1 RT   PG   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, 2:1 into Rdac
+XKP2 RT   PG   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, 2:1 into Rdac
+XKQ1 VBR  PG   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, copy of the Rdac current
+XKQ2 VBR  PG   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, copy of the Rdac current
+XKU  PG   EN   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pull-up in power-down, L 0.5 for leakage
+
+* Rdac, ten segments of 98 kOhm and one of 69 kOhm, 1.05 MOhm. The value
+* puts the step at ff_hot, the largest, just under 80 uV.
+XRD1  RT   rd1  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
+XRD2  rd1  rd2  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
+XRD3  rd2  rd3  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
+XRD4  rd3  rd4  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
+XRD5  rd4  rd5  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
+XRD6  rd5  rd6  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
+XRD7  rd6  rd7  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
+XRD8  rd7  rd8  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
+XRD9  rd8  rd9  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
+XRD10 rd9  rd10 VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
+XRD11 rd10 VSSA VSSA sky130_fd_pr__res_high_po w=1 l=210  $ 69 kOhm, sets the step
+* RT dominates the conveyor loop, whose gain is near 20
+XCRT RT VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, keeps the second pole at PG well above the crossing
+
+XKR  VBR  VBR  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit as the diode, like VBN
+XKC  VBR  ENB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum clamp, off in normal operation
+
 * ------------------------------------------------------------ IDAC
-* The DAC reference is taken from VBN, so every trim current scales with
-* the op-amp tail and can never outgrow it. A reference taken from VBG
-* across a resistor through an OTA was tried first. It swung far during the
-* start-up overshoot, swamped the first stage and let the core collapse.
-* Both ratios are made of identical units, so they hold over process and
-* temperature: sixteen bias units in series sink 1/16 of a unit (about
-* 58 nA) from a diode of 34 DAC units, which sets 1.7 nA a DAC unit and
-* a step of 79 uV at tt.
+* Four bias units in series sink 1/4 of the VBR current from a diode of
+* 136 DAC units, which sets the unit current. The IDAC node carries the
+* gates of all 127 DAC units, so the reference current is kept large for
+* it to settle within the start-up.
+XNI1  IDAC VBR NI1  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
+XNI2  NI1  VBR NI2  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
+XNI3  NI2  VBR NI3  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
+XNI4  NI3  VBR VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
 
-* Sink, 16 bias units in series
-XNI1  IDAC VBN NI1  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI2  NI1  VBN NI2  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI3  NI2  VBN NI3  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI4  NI3  VBN NI4  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI5  NI4  VBN NI5  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI6  NI5  VBN NI6  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI7  NI6  VBN NI7  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI8  NI7  VBN NI8  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI9  NI8  VBN NI9  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI10 NI9  VBN NI10 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI11 NI10 VBN NI11 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI12 NI11 VBN NI12 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI13 NI12 VBN NI13 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI14 NI13 VBN NI14 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI15 NI14 VBN NI15 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-XNI16 NI15 VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 16 in series for a 1/16 copy
-
-* Diode, 34 DAC units
-XPI1  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI2  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI3  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI4  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI5  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI6  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI7  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI8  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI9  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI10 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI11 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI12 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI13 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI14 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI15 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI16 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI17 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI18 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI19 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI20 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI21 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI22 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI23 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI24 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI25 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI26 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI27 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI28 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI29 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI30 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI31 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI32 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI33 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
-XPI34 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit, 34 in parallel
+XPI1  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI2  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI3  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI4  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI5  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI6  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI7  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI8  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI9  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI10 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI11 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI12 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI13 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI14 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI15 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI16 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+XPI17 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
 XUI  IDAC EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pull-up in power-down, L 0.5 for leakage
 
 * Wire loads
@@ -152,5 +152,21 @@ Cwire_vbn  VBN  VSSA 20f  $ estimate, dropped when drawn
 Cwire_vbc  VBC  VSSA 20f  $ estimate, dropped when drawn
 Cwire_vcm  VCM  VSSA 20f  $ estimate, dropped when drawn
 Cwire_idac IDAC VSSA 20f  $ estimate, dropped when drawn
+Cwire_rt   RT   VSSA 20f  $ estimate, dropped when drawn
+Cwire_pg   PG   VSSA 20f  $ estimate, dropped when drawn
+Cwire_vbr  VBR  VSSA 20f  $ estimate, dropped when drawn
 
 .ends hantrim_bias
+
+* ---------------------------------------------------------------- DAC diode
+* Eight diode-connected copies of the DAC unit in hantrim_opamp
+.subckt hantrim_bias_diode8 VDDA IDAC
+XU1 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU2 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU3 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU4 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU5 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU6 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU7 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU8 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+.ends hantrim_bias_diode8

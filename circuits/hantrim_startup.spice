@@ -40,6 +40,12 @@ XMaclr   A     ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 Cwire_ts TS    VSSA  5f  $ wire estimate, dropped when drawn
 Cwire_a  A     VSSA  5f  $ wire estimate, dropped when drawn
 
+* The chain is several MOhm with its own capacitance, so on a fast ramp A
+* lags VDDA and BD reads a dead core as alive. At ff_hot that lasted long
+* enough to assert DONE at VBG near 0.58 V. The capacitor to VDDA makes A
+* follow the ramp until MD pulls it down.
+XCa      VDDA  A     sky130_fd_pr__cap_mim_m3_1  w=7 l=7      $ about 100 fF, three times the ground capacitance at A
+
 * ============================================================================
 * Core-alive filter and DONE
 * ============================================================================
@@ -67,7 +73,7 @@ XMdo_p   DONE  DONEB VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.
 XMdo_n   DONE  DONEB VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
 
 * ============================================================================
-* G2 pull-down
+* G2 start-up clamp
 * ============================================================================
 * PD = NOR(DONE, ENB)
 XMpd_p1  PX    DONE  VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ series pair, twice the nfet width
@@ -75,9 +81,20 @@ XMpd_p2  PD    ENB   PX    VDDA  sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.
 XMpd_n1  PD    DONE  VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
 XMpd_n2  PD    ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
 
-* The op-amp's bias grows as G2 falls, so the pull-down is sized to hold G2
-* near ground against tens of uA.
-XMpull   G2    PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ holds G2 below 0.25 V against the amplifier
+XMpi_p   PDB   PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
+XMpi_n   PDB   PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
+
+* Floor on G2. While PD is high, G2 is tied to the diode KR, a replica of
+* two MP_OUT units fed by Rsink, so G2 cannot fall below the replica's gate
+* voltage at that current plus what the first stage pulls. The floor is
+* held until DONE. Released at the unfiltered sense, it leaves VBG near
+* 1.0 V, the first stage drives G2 below its working point and VREF
+* overshoots (doc/failures/startup-clamp-release.md).
+XMrep1   KR    KR    VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ MP_OUT unit, two at its working current
+XMrep2   KR    KR    VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ as above
+XRsink   KR    KS    VSSA  sky130_fd_pr__res_high_po     w=0.35 l=700    $ about 1.8 uA at tt, near the working current of two units
+XMsink   KS    PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ near ground, full gate drive
+XMtie    G2    PDB   KR    VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt passes KR near 0.9 V at ss_cold; off, KR sits above G2
 
 Cwire_g2 G2    VSSA  5f  $ wire estimate, dropped when drawn
 

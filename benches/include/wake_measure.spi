@@ -4,7 +4,7 @@
 .tran {min(tmax, 0.04/fin)} {tramp + 40u} 0 {min(tmax, 0.04/fin)} uic
 
 .control
-save vdda vref done supok cal rst valid t0 t1 t2 t3 t4 t5 i(vdda) xdut.vbg xdut.g2
+save vdda vdda_s vref done supok cal rst valid t0 t1 t2 t3 t4 t5 i(vdda) xdut.vbg xdut.g2 xdut.xstart.pd
 run
 
 * final value and settling
@@ -35,5 +35,16 @@ let code = (v(t0) gt 0.9) + 2*(v(t1) gt 0.9) + 4*(v(t2) gt 0.9) + 8*(v(t3) gt 0.
 meas tran code_final find code at=$&tcode
 let trim_code = code_final
 echo "trim_code = $&trim_code"
+
+* start-up peak, with the supply source at or above 1.62 V (1 uV for rounding)
+let inrange = v(vdda_s) ge 1.619999
+if vecmax(inrange) gt 0.5
+  let vref_peak_v = vecmax(v(vref) * inrange)
+  echo "vref_peak_v = $&vref_peak_v"
+else
+  echo "vref_peak_v: supply never reached 1.62 V, no figure"
+end
+
+wrdata wake_startup.txt v(vdda) v(xdut.g2) v(xdut.vbg) v(done) v(xdut.xstart.pd) v(vref)
 wrdata wake_waveforms.txt v(vdda) v(done) v(supok) v(cal) v(rst) code v(vref) v(valid)
 .endc

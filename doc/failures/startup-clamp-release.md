@@ -1,0 +1,29 @@
+# Start-up floor and its release
+
+## Symptom
+
+The G2 pull-down of the first build held MP_OUT at full drive until DONE, and VREF peaked at 1.528 V in the wake bench at tt. It was replaced by a floor: while the start-up is active, G2 is tied to a diode-connected replica of two MP_OUT units fed with about 1.8 uA through Rsink, so MP_OUT runs near its working current. Three ways of releasing the floor were run in the wake bench on the schematic.
+
+| Release | Peak of VREF, tt | Result |
+|---------|------------------|--------|
+| floor released at the unfiltered core-alive sense (BD) | 1.268 V | overshoot above 1.26 V |
+| as above, four replica units at 3.6 uA | 1.273 V | overshoot above 1.26 V |
+| Rsink released at BD, replica tied until DONE | 0.995 V | no DONE, the core hunts near 1.0 V |
+| floor held until DONE | 1.2068 V, equal to the final value | kept |
+
+## Cause
+
+The core-alive sense trips when VBG passes about 1.0 V, while VBG is still charging the 10 pF on VREF from the floor current. Once the floor lets go, the first stage sees a large error and pulls G2 50 to 70 mV below its working point within 0.25 us. MP_OUT then carries several times its working current, and VBG reaches 1.33 V before the loop turns it round. With only the sink released at BD, the replica takes all that the first stage pulls, MP_OUT stays below the current that holds VBG above the trip, and BD toggles with no hysteresis, so DONE never rises.
+
+A second fault showed on the 5 us ramp. The sense chain is several MOhm with its own capacitance, so node A lags VDDA during the ramp and BD reads a dead core as alive between 1.0 and 1.45 V of supply. At ff_hot that lasted long enough for the filter, and DONE rose at 3.5 us with VBG at 0.58 V. The floor then let go during the ramp and VREF peaked at 1.396 V.
+
+## Fix
+
+The floor is held while PD is high, which is until DONE, and released with the filtered signal. Because it is a floor and not a pull-down, the loop regulates above it through the filter time, and VBG approaches its final value from below. A capacitor of about 100 fF from VDDA to A makes A follow the ramp, so BD no longer reads a dead core as alive. Peaks in the wake bench after the fix are given in the table below.
+
+| Corner | vref_peak_v | Final VREF |
+|--------|-------------|------------|
+| tt | 1.2068 V | 1.2068 V |
+| ff_hot | 1.2495 V | 1.2065 V |
+
+The peak at ff_hot falls at 12.5 us, when the loop closes after the search, and not during the start-up.
