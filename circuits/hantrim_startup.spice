@@ -90,11 +90,18 @@ XMpi_n   PDB   PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 * held until DONE. Released at the unfiltered sense, it leaves VBG near
 * 1.0 V, the first stage drives G2 below its working point and VREF
 * overshoots (doc/failures/startup-clamp-release.md).
-XMrep1   KR    KR    VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ MP_OUT unit, two at its working current
-XMrep2   KR    KR    VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ as above
-XRsink   KR    KS    VSSA  sky130_fd_pr__res_high_po     w=0.35 l=700    $ about 1.8 uA at tt, near the working current of two units
+XMrsw    RS    PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ cuts the replica after DONE; wide, so its drop stays near 10 mV (estimate)
+XMrep1   KR    KR    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ MP_OUT unit, two at its working current
+XMrep2   KR    KR    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ as above
+XRsink   KR    KS    VSSA  sky130_fd_pr__res_high_po     w=0.35 l=560    $ about 2.2 uA at tt; 0.7 MOhm starved the floor at ss_cold
 XMsink   KS    PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ near ground, full gate drive
-XMtie    G2    PDB   KR    VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt passes KR near 0.9 V at ss_cold; off, KR sits above G2
+XMtie    G2    PDB   KR    VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt passes KR near 0.9 V at ss_cold
+
+* After DONE, KR is taken to VSSA, so XMtie sees G2 as its source and a
+* reverse gate drive. Left near VDDA, KR made XMtie leak into G2 at ff_hot
+* and VREF sagged 80 mV during the search, while G2 sat on its hold
+* capacitor. In power-down KR is left to float, so nothing leaks to VSSA.
+XMkclr   KR    DONE  VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
 
 Cwire_g2 G2    VSSA  5f  $ wire estimate, dropped when drawn
 

@@ -19,11 +19,22 @@ A second fault showed on the 5 us ramp. The sense chain is several MOhm with its
 
 ## Fix
 
-The floor is held while PD is high, which is until DONE, and released with the filtered signal. Because it is a floor and not a pull-down, the loop regulates above it through the filter time, and VBG approaches its final value from below. A capacitor of about 100 fF from VDDA to A makes A follow the ramp, so BD no longer reads a dead core as alive. Peaks in the wake bench after the fix are given in the table below.
+The floor is held while PD is high, which is until DONE, and released with the filtered signal. Because it is a floor and not a pull-down, the loop regulates above it through the filter time, and VBG approaches its final value from below. A capacitor of about 100 fF from VDDA to A makes A follow the ramp, so BD no longer reads a dead core as alive on the supply ramp. Rsink was lowered from 0.7 to 0.56 MOhm, because at 0.7 MOhm the floor at ss_cold (1.62 V, high resistors) held MP_OUT near 0.7 of its working current, the wake took until 26.4 us to assert VALID and the wake by EN took 29.1 us.
 
-| Corner | vref_peak_v | Final VREF |
-|--------|-------------|------------|
-| tt | 1.2068 V | 1.2068 V |
-| ff_hot | 1.2495 V | 1.2065 V |
+After DONE the replica is cut from VDDA and KR is taken to VSSA. With KR left near VDDA, the lvt tie leaked into G2 at ff_hot and VREF sagged 80 mV during the search, while G2 sat on its hold capacitor.
 
-The peak at ff_hot falls at 12.5 us, when the loop closes after the search, and not during the start-up.
+## Results
+
+The peaks from the wake bench on the schematic, with Rsink at 0.56 MOhm, are given in the table below.
+
+| Corner | vref_peak_v | Final VREF | Code | valid_us |
+|--------|-------------|------------|------|----------|
+| tt | 1.2068 V | 1.2068 V | 29 | 21.98 |
+| ss_cold | 1.2723 V | 1.2167 V | 23 | 24.85 |
+| ff_hot | 1.2566 V | 1.2039 V | 29 | 19.85 |
+
+The tt figures were run before the KR clamp was added, which acts only after DONE. The row holds at tt and ff_hot. At ff_hot the peak falls during the ramp, because DONE rises at VDDA near 1.58 V and the loop lags the rest of the ramp.
+
+## Open
+
+At ss_cold the floor is still soft. The replica's current comes from (VDDA - Vsg)/Rsink, which is lowest at 1.62 V, while the first stage pulls up to 2.2 uA from G2 into the same replica. G2 falls 40 mV below the floor, MP_OUT carries about twice its working current, and VREF peaks at 1.272 V at 7.7 us. A floor current that does not depend on the supply, and a replica stiff against the first stage's pull, are the next step. EN wake has a fault of the same family: with VDDA already up, A is released from VSSA through the slow chain, BD reads the core as alive, and DONE can rise before the core runs (enwake at tt, VREF 1.346 V at 2.5 us in the first wake, from a probe of the run, not a bench figure).
