@@ -100,7 +100,7 @@ XKQ2 VBR  PG   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=
 XKU  PG   EN   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pull-up in power-down, L 0.5 for leakage
 
 * Rdac, ten segments of 98 kOhm and one of 69 kOhm, 1.05 MOhm. The value
-* puts the step at ff_hot, the largest, just under 80 uV.
+* keeps the largest step, at ff_hot, under 80 uV.
 XRD1  RT   rd1  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
 XRD2  rd1  rd2  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
 XRD3  rd2  rd3  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment

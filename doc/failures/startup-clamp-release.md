@@ -4,6 +4,8 @@
 
 The G2 pull-down of the first build held MP_OUT at full drive until DONE, and VREF peaked at 1.528 V in the wake bench at tt. It was replaced by a floor: while the start-up is active, G2 is tied to a diode-connected replica of two MP_OUT units fed with about 1.8 uA through Rsink, so MP_OUT runs near its working current. Three ways of releasing the floor were run in the wake bench on the schematic.
 
+The runs were made on the working tree ahead of commit 2a5d98b, with Rsink at 0.7 MOhm and without the KR clamp described below.
+
 | Release | Peak of VREF, tt | Result |
 |---------|------------------|--------|
 | floor released at the unfiltered core-alive sense (BD) | 1.268 V | overshoot above 1.26 V |
@@ -25,15 +27,15 @@ After DONE the replica is cut from VDDA and KR is taken to VSSA. With KR left ne
 
 ## Results
 
-The peaks from the wake bench on the schematic, with Rsink at 0.56 MOhm, are given in the table below.
+The peaks from the wake bench on the schematic, on commit 2744492 (Rsink at 0.56 MOhm), are given in the table below. The search still depends on how far the DAC reference has settled (bias-idac-settling.md), so the code at tt moved from 29 to 27 between a run without and a run with the KR clamp.
 
 | Corner | vref_peak_v | Final VREF | Code | valid_us |
 |--------|-------------|------------|------|----------|
-| tt | 1.2068 V | 1.2068 V | 29 | 21.98 |
+| tt | 1.2191 V | 1.2108 V | 27 | 21.48 |
 | ss_cold | 1.2723 V | 1.2167 V | 23 | 24.85 |
 | ff_hot | 1.2566 V | 1.2039 V | 29 | 19.85 |
 
-The tt figures were run before the KR clamp was added, which acts only after DONE. The row holds at tt and ff_hot. At ff_hot the peak falls during the ramp, because DONE rises at VDDA near 1.58 V and the loop lags the rest of the ramp.
+The row holds at tt and ff_hot. At ff_hot the peak falls during the ramp, because DONE rises at VDDA near 1.58 V and the loop lags the rest of the ramp.
 
 ## Open
 
