@@ -1,13 +1,13 @@
-hantrim_cmp testbench, decisions, threshold and supply current
+Hantrim comparator decisions through the first stage
 * ----------------------------------------------------------------------------
-* cmp.sp  Unit testbench of the calibration comparator
+* cmp.sp  Calibration comparator driven by the real op-amp
 * ----------------------------------------------------------------------------
 
 .options num_threads=1 reltol=1e-4 chgtol=1e-17
-.param iin=0 inext=0 ripple=0 phase=0
+.param code1=32 code2=32 vos1=0 vos2=0 ripple=0 phase=0
 
 * ============================================================================
-* Supplies
+* Supplies and pins
 * ============================================================================
 
 * ripple starts at a zero crossing, delayed by the phase, so the filters see
@@ -15,13 +15,30 @@ hantrim_cmp testbench, decisions, threshold and supply current
 Vsup  vsup   0    dc {vdd}
 Vrip  vdda_s vsup dc 0 sin(0 {ripple} 10meg {phase/360*100n} 0 0)
 Rsup  vdda_s vdda 10
-Vmeas vdda   vdda_dut dc 0
+Vmeas vdda   vdda_cmp dc 0
+Ven   en_s   0    {vddd}
+Ren   en_s   en   1k
+
+* trim code at the pins, code1 for the first two bits and code2 from the
+* third bit on, as the search steers the DAC
+Vb0 t0_s 0 pwl(0 {vddd*(code1%2)}          3.1u {vddd*(code1%2)}          3.101u {vddd*(code2%2)})
+Vb1 t1_s 0 pwl(0 {vddd*(floor(code1/2)%2)}  3.1u {vddd*(floor(code1/2)%2)}  3.101u {vddd*(floor(code2/2)%2)})
+Vb2 t2_s 0 pwl(0 {vddd*(floor(code1/4)%2)}  3.1u {vddd*(floor(code1/4)%2)}  3.101u {vddd*(floor(code2/4)%2)})
+Vb3 t3_s 0 pwl(0 {vddd*(floor(code1/8)%2)}  3.1u {vddd*(floor(code1/8)%2)}  3.101u {vddd*(floor(code2/8)%2)})
+Vb4 t4_s 0 pwl(0 {vddd*(floor(code1/16)%2)} 3.1u {vddd*(floor(code1/16)%2)} 3.101u {vddd*(floor(code2/16)%2)})
+Vb5 t5_s 0 pwl(0 {vddd*(floor(code1/32)%2)} 3.1u {vddd*(floor(code1/32)%2)} 3.101u {vddd*(floor(code2/32)%2)})
+Rb0 t0_s t0 1k
+Rb1 t1_s t1 1k
+Rb2 t2_s t2 1k
+Rb3 t3_s t3 1k
+Rb4 t4_s t4 1k
+Rb5 t5_s t5 1k
 
 * ============================================================================
 * FSM controls, 125 ns clock
 * ============================================================================
 
-* CAL rises 16 clocks before the first bit and falls after the third
+* CAL rises 16 clocks before the first bit, as in the FSM
 Vcal cal_s 0 pulse(0 {vddd} 100n 1n 1n 3499n 100u)
 Rcal cal_s cal 1k
 
@@ -34,45 +51,63 @@ Vrst rst_s 0 pwl(0 0 100n 0 101n {vddd} 2225n {vddd} 2226n 0
 Rrst rst_s rst 1k
 
 * ============================================================================
-* Bias and first-stage stand-in
+* Macro from its leaves
 * ============================================================================
 
-Ibn 0 vbn dc 1u
-Xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* first-stage output, a current into G1 and its cascode and mirror drains
-* The current steps from iin to inext as the third bit starts. The four
-* mirror output units put about 16 fF each on G1 against their well and
-* their gate, both at VDDA (tt operating point of one w=10 l=10 unit: 4.4 fF
-* junction, 11.8 fF drain charge), and the op-amp's G1 wire estimate of
-* 10 fF runs over the VDDA well. The cascode drain and the G1-G2 switch put
-* about 5 fF on G1 against VSSA.
-Iin 0 g1 pwl(0 {iin} 3.1u {iin} 3.101u {inext})
-Cg1v g1 vdda_dut 75f
-Cg1 g1 0 5f
-
-* G2 is one MP_OUT unit at 0.93 uA, and G1 is tied to it while CAL is low
-Ig2 g2 0 dc 0.93u
-Xg2 g2 g2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Sg1 g1 g2 0 cal swg1
-.model swg1 sw vt={-vddd/2} vh=0.05 ron=10k roff=1e15
-
-* ============================================================================
-* Comparator and the FSM input
-* ============================================================================
-
-Xdut vdda_dut 0 g1 vbn rst cal cmp hantrim_cmp
-Ccmp cmp 0 10f
+* Vos sits in the INN-side VCM feed, so during CAL the pair sees exactly
+* this input offset. It steps from vos1 to vos2 as the third bit starts.
+XRES   vbg tapp x tapn y z vref 0 hantrim_res
+XPNP   x z 0 hantrim_pnp
+XAMP   vdda 0 tail d1 d2 inp inn tapp tapn vcm vcmn vbg g1 g2 vbn vbc idac cal
++      t0 t1 t2 t3 t4 t5 hantrim_opamp
+XBIAS  vdda 0 g2 vbg vbn vbc vcm idac en enb hantrim_bias
+XSTART vdda 0 g2 vbg en done supok hantrim_startup
+XCMP   vdda_cmp 0 g1 vbn rst cal cmp hantrim_cmp
+Vos    vcmn vcm pwl(0 {vos1} 3.1u {vos1} 3.101u {vos2})
+Cload  vref 0 10p
+Ccmp   cmp  0 10f
+.nodeset v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=1.0 v(tapn)=1.0 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.71 v(z)=0.65
 
 .control
 set num_threads=1
-save v(cmp) v(vsup) i(vmeas)
-
-* Results are kept in variables, because each tran opens a new plot. Every
-* run is resampled at its 0.5 ns step, so sample k lies at k * 0.5 ns. The
-* third bit is sampled 375 ns after it starts, at 3.475 us (sample 6950).
-set lsb = 2.4e-9
 set fail = 0
+
+* ============================================================================
+* Step and balance from the closed loop
+* ============================================================================
+
+* With the loop closed, TAPN - TAPP is the input that holds G1 at G2's
+* working level, so it is the offset at which CAL finds the first stage in
+* balance at that code.
+foreach c 0 63 32
+  alterparam code1 = $c
+  alterparam code2 = $c
+  reset
+  op
+  if v(done) lt 0.5 * v(vdda)
+    set fail = 1
+  end
+  let vin = v(tapn) - v(tapp)
+  set vin_$c = "$&vin"
+end
+* A higher code needs a lower INN, so the step is taken by magnitude.
+let lsb = abs($vin_63 - $vin_0) / 63
+let balance = $vin_32
+if lsb le 0
+  set fail = 1
+end
+set lsb = "$&lsb"
+set balance = "$&balance"
+let scaled = lsb * 1e6
+set lsb_uv = "$&scaled"
+let scaled = balance * 1e6
+set balance_uv = "$&scaled"
+
+* Loop counters go in the const plot, which every later plot can see.
+setplot const
+
+* Every run is resampled at its 0.5 ns step, so sample k lies at k * 0.5 ns.
+* The third bit is sampled 375 ns after it starts, at 3.475 us (sample 6950).
 
 * ============================================================================
 * Decisions on a quiet supply
@@ -88,9 +123,9 @@ let k = 1
 repeat 4
   set c = $cases[$&k]
   set n = $names[$&k]
-  let val = $c * $lsb
-  alterparam iin = $&val
-  alterparam inext = $&val
+  let val = $balance + $c * $lsb
+  alterparam vos1 = $&val
+  alterparam vos2 = $&val
   reset
   if k eq 1
     tran 0.5n 9u 0 1n
@@ -132,15 +167,15 @@ alterparam ripple = 0.15
 foreach ph 0 90 180 270
   alterparam phase = $ph
   foreach sign 1 -1
-    let val = $sign * $lsb
-    alterparam iin = $&val
-    alterparam inext = $&val
+    let val = $balance + $sign * $lsb
+    alterparam vos1 = $&val
+    alterparam vos2 = $&val
     reset
     tran 0.5n 3.5u 0 1n
     linearize v(cmp) v(vsup)
     if length(time) ge 6951
       let dec = v(cmp)[6950] gt 0.5 * v(vsup)[6950]
-      echo "ripple phase $ph, input $sign LSB, decision $&dec"
+      echo "ripple phase $ph, input $sign step, decision $&dec"
       if $sign gt 0
         if dec eq 0
           set noisy_p1 = 0
@@ -157,20 +192,23 @@ foreach ph 0 90 180 270
 end
 
 * ============================================================================
-* Decisions after two bits of the opposite sign at 16 LSB
+* Decisions after two bits at a code 16 steps away
 * ============================================================================
 
+* The search moves the code, not the input, between bits, so the first two
+* bits run at code 48 or 16 and the third at code 32 with -1 or +1 step.
 alterparam ripple = 0
-set firsts = ( 16 -16 )
+alterparam phase = 0
+set firsts = ( 48 16 )
 set nexts = ( -1 1 )
 set names = ( m1_after_p16 p1_after_m16 )
 let k = 1
 repeat 2
   set n = $names[$&k]
-  let val = $firsts[$&k] * $lsb
-  alterparam iin = $&val
-  let val = $nexts[$&k] * $lsb
-  alterparam inext = $&val
+  alterparam code1 = $firsts[$&k]
+  let val = $balance + $nexts[$&k] * $lsb
+  alterparam vos1 = $&val
+  alterparam vos2 = $&val
   reset
   tran 0.5n 3.5u 0 1n
   linearize v(cmp) v(vsup)
@@ -182,27 +220,27 @@ repeat 2
   end
   let k = k + 1
 end
+alterparam code1 = 32
 
 * ============================================================================
-* Threshold, bisection between -2 and +2 LSB
+* Threshold, bisection between -2 and +2 steps
 * ============================================================================
 
-alterparam ripple = 0
-alterparam phase = 0
-let lo = -2 * $lsb
-let hi = 2 * $lsb
+let lo = -2
+let hi = 2
 set lo = $&lo
 set hi = $&hi
 set bracket = 1
-foreach val $lo $hi
-  alterparam iin = $val
-  alterparam inext = $val
+foreach steps $lo $hi
+  let val = $balance + $steps * $lsb
+  alterparam vos1 = $&val
+  alterparam vos2 = $&val
   reset
   tran 0.5n 3.5u 0 1n
   linearize v(cmp) v(vsup)
   if length(time) ge 6951
     let dec = v(cmp)[6950] gt 0.5 * v(vsup)[6950]
-    if $val lt 0
+    if $steps lt 0
       if dec eq 1
         set bracket = 0
       end
@@ -216,26 +254,28 @@ foreach val $lo $hi
   end
 end
 
-* ten halvings leave 4.7 pA
+* six halvings leave 1/16 step
 if $bracket eq 1
-  repeat 10
-    let val = 0.5 * ($lo + $hi)
-    alterparam iin = $&val
-    alterparam inext = $&val
+  repeat 6
+    let mid = 0.5 * ($lo + $hi)
+    set mid = "$&mid"
+    let val = $balance + $mid * $lsb
+    alterparam vos1 = $&val
+    alterparam vos2 = $&val
     reset
     tran 0.5n 3.5u 0 1n
     linearize v(cmp) v(vsup)
     if length(time) ge 6951
       if v(cmp)[6950] gt 0.5 * v(vsup)[6950]
-        set hi = $&val
+        set hi = $mid
       else
-        set lo = $&val
+        set lo = $mid
       end
     else
       set fail = 1
     end
   end
-  let thr = 0.5 * ($lo + $hi) * 1e9
+  let thr = 0.5 * ($lo + $hi)
   set thr = $&thr
 end
 
@@ -245,6 +285,8 @@ end
 
 * a failed run prints no figure, and an open bracket no threshold
 if $fail eq 0
+  echo "lsb_uv = $lsb_uv"
+  echo "balance_uv = $balance_uv"
   echo "cmp_p1 = $dec_p1"
   echo "cmp_m1 = $dec_m1"
   echo "cmp_p16 = $dec_p16"
@@ -256,7 +298,7 @@ if $fail eq 0
   echo "i_cal_ua = $ical"
   echo "i_off_na = $ioff"
   if $bracket eq 1
-    echo "threshold_na = $thr"
+    echo "threshold_steps = $thr"
   end
 end
 .endc

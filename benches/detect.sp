@@ -1,4 +1,4 @@
-hantrim_startup testbench
+Hantrim start-up and supply-good detectors on the macro
 * ----------------------------------------------------------------------------
 * detect.sp  Start-up and supply-good detector testbench
 * ----------------------------------------------------------------------------
@@ -11,7 +11,6 @@ hantrim_startup testbench
 * second. The supply is one PWL on fixed time points with values by run.
 .param run      = 0
 .param fin      = 10e6
-.param vbgset   = 1.235
 .param vlow     = 1.35
 .param vhigh    = 1.70
 .param v5       = {run == 0 ? vdd : vlow}
@@ -47,55 +46,24 @@ XMen_n  ENR  ENC  0    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 Ren     ENR  EN   1k
 Cwire_en EN  0    10f  $ wire estimate
 
-* core reference for the stand-in amplifier
-Vref    REFS 0    {0.75*vbgset}
-Rref    REFS REF  10k
-
 * ============================================================================
 * Device under test
 * ============================================================================
-Vg2     G2    G2B 0
-XDUT    VDDAB 0 G2B VBG EN DONE SUPOK hantrim_startup
+* The whole macro at a fixed mid code with CAL low, so the detector sees the
+* real core, bias and op-amp on VBG and G2.
+Rcal    CAL   0  1k
+Rrst    RST   0  1k
+Rb0     T0    0  1k
+Rb1     T1    0  1k
+Rb2     T2    0  1k
+Rb3     T3    0  1k
+Rb4     T4    0  1k
+Rb5     T5    EN 1k
+XDUT    VDDAB 0 EN VREF DONE SUPOK CMP CAL RST T0 T1 T2 T3 T4 T5 hantrim_core
+Cload   VREF  0 10p
 Cld     DONE  0 10f
 Cls     SUPOK 0 10f
-
-* ============================================================================
-* Core stand-in
-* ============================================================================
-* MP_OUT, 8 units
-XMo1    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMo2    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMo3    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMo4    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMo5    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMo6    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMo7    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMo8    VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* core load, 170 kOhm tapped at 3/4 for the amplifier, and 10 pF
-XRl1    VBG FB  0 sky130_fd_pr__res_high_po w=0.35 l=42.5
-XRl2    FB  0   0 sky130_fd_pr__res_high_po w=0.35 l=127.5
-XCl     VBG 0   sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-
-* weak pull-up and hold capacitor on G2
-XRpu    VDDA G2 0 sky130_fd_pr__res_high_po w=0.35 l=1000
-XChold  VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* Amplifier biased by a copy of MP_OUT, so it is dead while the core is.
-XMk     NK   G2  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMkd    NK   NK  0    0    sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMkt1   KT   NK  0    0    sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMkt2   KT   NK  0    0    sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMkt3   KT   NK  0    0    sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMkt4   KT   NK  0    0    sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMka    KA   FB  KT   0    sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkb    G2   REF KT   0    sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkla   KA   KA  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMklb   G2   KA  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCc     G2   VBG sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-
-* power-down of the stand-in, G2 to VDDA
-XMgoff  G2   EN  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.include ../circuits/hantrim_core.spice
 
 * ============================================================================
 * Threshold probe
@@ -115,7 +83,7 @@ Cts     TSUPOK 0 10f
 
 .control
 set num_threads=1
-save v(VDDAB) v(EN) v(VBG) v(DONE) v(SUPOK) i(Vblk) i(Vg2) v(XDUT.PD) v(TVDDB) v(TVBG) v(TDONE)
+save v(VDDAB) v(EN) v(XDUT.VBG) v(DONE) v(SUPOK) i(Vblk) v(XDUT.XSTART.PD) v(TVDDB) v(TVBG) v(TDONE)
 
 * ============================================================================
 * Wake run
@@ -143,11 +111,11 @@ end
 echo "done_us = $&done_us"
 echo "supok_us = $&supok_us"
 
-* current after DONE
+* macro current after DONE
 meas tran ion avg i(Vblk) from=16u to=19u
 let idd_on_ua = ion*1e6
 echo "idd_on_ua = $&idd_on_ua"
-meas tran vbgon avg v(VBG) from=16u to=19u
+meas tran vbgon avg v(XDUT.VBG) from=16u to=19u
 let vbg_v = vbgon
 echo "vbg_v = $&vbg_v"
 
@@ -155,7 +123,7 @@ echo "vbg_v = $&vbg_v"
 let n = length(time)
 let win = (time ge 20u) and (time le 32u)
 let dhi = vdn gt 0.5
-let phi = v(XDUT.PD) gt 0.5
+let phi = v(XDUT.XSTART.PD) gt 0.5
 let dfall = dhi[0,n-2] - dhi[1,n-1]
 let prise = phi[1,n-1] - phi[0,n-2]
 let wcut  = win[1,n-1]
@@ -192,9 +160,6 @@ echo "en_restart_us = $&en_restart_us"
 meas tran ipd avg i(Vblk) from=75u to=80u
 let ipd_na = ipd*1e9
 echo "ipd_na = $&ipd_na"
-meas tran ipdg avg i(Vg2) from=75u to=80u
-let ipd_g2_na = ipdg*1e9
-echo "ipd_g2_na = $&ipd_g2_na"
 
 * ============================================================================
 * Threshold run

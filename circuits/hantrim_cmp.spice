@@ -34,6 +34,18 @@ XMaza3   AZ   RD      AZS  VSSA sky130_fd_pr__nfet_01v8    w=0.42 l=0.5  ad=0.12
 XMaza4   AZS  CAL     VSSA VSSA sky130_fd_pr__nfet_01v8    w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ min W, L for leakage
 
 * ============================================================================
+* Comparator bias
+* ============================================================================
+
+* The sinks take VBN through an RC filter. Their drains swing by volts in
+* every decision, and through their gate-drain capacitance that kicked the
+* op-amp's tail by several mV; the slow mirror then turned the kick into
+* tens of nA on G1 and moved the threshold by two steps
+* (doc/failures/cmp-bias-kick.md).
+XRbn     VBN  VBNC    VSSA sky130_fd_pr__res_high_po w=0.35 l=1000      $ 1 MOhm, 1 us with Cbn, far slower than a bit
+XCbn     VBNC VSSA         sky130_fd_pr__cap_mim_m3_1 w=22 l=22        $ 1 pF, takes a 1.7 V drain kick as under 1 mV
+
+* ============================================================================
 * Replica supply
 * ============================================================================
 
@@ -52,7 +64,7 @@ XMhead   RS   CALB    VDDA VDDA sky130_fd_pr__pfet_01v8    w=2    l=0.35 ad=0.58
 
 * one MP_OUT unit and one VBN sink unit
 XMrep    D    G1      RS   VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ MP_OUT unit
-XMsink   D    VBN     VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2    l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  $ VBN sink unit
+XMsink   D    VBNC    VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2    l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  $ VBN sink unit
 
 * The clamp carries the sink current when G1 rises far enough to cut the
 * replica off, so D does not fall to VSSA and the next reset starts near its
@@ -79,7 +91,7 @@ XCc      D    X         sky130_fd_pr__cap_mim_m3_1 w=5  l=5      $ 50 fF, about 
 
 XMinvh   HI   CALB    VDDA VDDA sky130_fd_pr__pfet_01v8    w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ header, small drop
 XMinvp   Y    X       HI   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ lvt keeps X above VSSA at ss_cold, long L
-XMinvn   Y    VBN     VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ half a VBN sink unit, 0.5 uA load
+XMinvn   Y    VBNC    VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ half a VBN sink unit, 0.5 uA load
 
 * The auto-zero switch stays closed while CAL is low, with X parked at VSSA
 * and Y pulled to VSSA by the sink, so nothing across it leaks. It is a PMOS

@@ -12,7 +12,7 @@ XRES  VBG TAPP X TAPN Y Z VREF VSSA hantrim_res
 XPNP  X Z VSSA hantrim_pnp
 
 * ------------------------------------------------------------ op-amp
-XAMP  VDDA VSSA TAIL D1 D2 INP INN TAPP TAPN VCM VBG G1 G2 VBN VBC IDAC CAL
+XAMP  VDDA VSSA TAIL D1 D2 INP INN TAPP TAPN VCM VCM VBG G1 G2 VBN VBC IDAC CAL
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 hantrim_opamp
 
 * ------------------------------------------------------------ support

@@ -2,16 +2,18 @@
 * hantrim_opamp.spice  Two-stage Miller op-amp with offset trim
 * ---------------------------------------------------------------------------
 
-.subckt hantrim_opamp VDDA VSSA TAIL D1 D2 INP INN TAPP TAPN VCM VBG G1 G2
+.subckt hantrim_opamp VDDA VSSA TAIL D1 D2 INP INN TAPP TAPN VCMP VCMN VBG G1 G2
 + VBN VBC IDAC CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 * ------------------------------------------------------------ input switches
 * Four identical lvt PMOS. Standard-Vt devices are nearly off at ss_cold
-* with the taps near 1.04 V, so lvt is used on both inputs alike.
+* with the taps near 1.04 V, so lvt is used on both inputs alike. Each
+* calibration switch has its own VCM feed, joined in hantrim_core, so a
+* testbench can place an input offset at the pair.
 XSWP  INP CAL  TAPP VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, overdrive about 0.3 V at ss_cold; L 0.5 for leakage
 XSWN  INN CAL  TAPN VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, overdrive about 0.3 V at ss_cold; L 0.5 for leakage
-XSCP  INP CALB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, overdrive about 0.3 V at ss_cold; L 0.5 for leakage
-XSCN  INN CALB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, overdrive about 0.3 V at ss_cold; L 0.5 for leakage
+XSCP  INP CALB VCMP VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, overdrive about 0.3 V at ss_cold; L 0.5 for leakage
+XSCN  INN CALB VCMN VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, overdrive about 0.3 V at ss_cold; L 0.5 for leakage
 
 * ------------------------------------------------------------ first stage
 * Tail, two bias units (about 1 uA a side)
