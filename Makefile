@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check-tools wake test unit signoff netlists plots clean
+.PHONY: all check-tools wake test unit signoff layout netlists plots layout-plots clean
 
 all: cosim
 
@@ -13,9 +13,24 @@ all: cosim
 check-tools:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set; point it at the folder that holds sky130A" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "error: no sky130A models under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; }
-	@for tool in ngspice verilator signoff; do \
-		command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not on PATH; Hantrim needs it to simulate and sign off" >&2; exit 1; }; \
+	@for tool in ngspice verilator magic signoff; do \
+		command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not on PATH; Hantrim needs it to draw, simulate and sign off" >&2; exit 1; }; \
 	done
+
+# ------------------------------------------------------------ layout
+# Magic returns 0 even when a script stops on a Tcl error, so the GDS that
+# the script writes last is the only reliable status.
+LAYOUT_CELLS := hantrim_pair
+MAGIC_RC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl | check-tools
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/layout/$*.log 2>&1 || true
+	@test -f $@ || { tail -n 20 build/layout/$*.log >&2; \
+		echo "error: magic did not write $@ (log: build/layout/$*.log)" >&2; exit 1; }
 
 # ------------------------------------------------------------ main simulation
 wake: check-tools cosim
@@ -25,13 +40,13 @@ wake: check-tools cosim
 unit:
 	$(PYTHON) tests/run.py
 
-signoff: check-tools cosim
+signoff: check-tools cosim layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test: check-tools cosim lint-rtl unit signoff
+test: check-tools cosim lint-rtl unit layout signoff
 	@echo "test: unit tests, RTL lint and signoff run on $(words $(CONFIGS)) configuration(s) finished"
 
 # ------------------------------------------------------------ generated files

@@ -23,9 +23,4 @@ XMB4 D2 INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.
 XMD1 TAIL VSSA TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ dummy, same unit
 XMD2 TAIL VSSA TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ dummy, same unit
 
-* Wire loads
-Cwire_d1   D1   VSSA 10f  $ estimate, dropped when drawn
-Cwire_d2   D2   VSSA 10f  $ estimate, dropped when drawn
-Cwire_tail TAIL VSSA 10f  $ estimate, dropped when drawn
-
 .ends hantrim_pair

@@ -10,6 +10,7 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MAKE = shutil.which("make")
+TOOLS = ("ngspice", "verilator", "magic", "signoff")
 
 
 def check_tools(environment):
@@ -52,18 +53,26 @@ class MissingTools(unittest.TestCase):
 
     def test_each_missing_tool(self):
         self.assertTrue(os.environ.get("PDK_ROOT"), "PDK_ROOT must be set to reach the tool checks")
-        for missing in ("ngspice", "verilator", "signoff"):
+        for missing in TOOLS:
             with self.subTest(missing=missing):
-                for name in ("ngspice", "verilator", "signoff"):
+                for name in TOOLS:
                     (self.bin / name).unlink(missing_ok=True)
-                self.add_tools(*[name for name in ("ngspice", "verilator", "signoff") if name != missing])
+                self.add_tools(*[name for name in TOOLS if name != missing])
                 done = check_tools(self.environment())
                 self.assertNotEqual(done.returncode, 0)
                 self.assertIn(f"{missing} is not on PATH", done.stderr)
 
+    def test_layout_needs_magic(self):
+        self.assertTrue(os.environ.get("PDK_ROOT"), "PDK_ROOT must be set to reach the tool checks")
+        self.add_tools(*[name for name in TOOLS if name != "magic"])
+        done = subprocess.run([MAKE, "-s", "-C", str(ROOT), "-B", "layout"], env=self.environment(),
+                              capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("magic is not on PATH", done.stderr)
+
     def test_all_present(self):
         self.assertTrue(os.environ.get("PDK_ROOT"), "PDK_ROOT must be set to reach the tool checks")
-        self.add_tools("ngspice", "verilator", "signoff")
+        self.add_tools(*TOOLS)
         self.assertEqual(check_tools(self.environment()).returncode, 0)
 
 
