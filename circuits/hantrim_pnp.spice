@@ -43,8 +43,4 @@ XDUM6 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
 XDUM7 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
 XDUM8 VSSA VSSA VSSA sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Wire loads
-Cwire_e1 E1 VSSA 10f  $ estimate, dropped when drawn
-Cwire_e2 E2 VSSA 20f  $ estimate, dropped when drawn
-
 .ends hantrim_pnp
