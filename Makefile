@@ -20,7 +20,7 @@ check-tools:
 # ------------------------------------------------------------ layout
 # Magic returns 0 even when a script stops on a Tcl error, so the GDS that
 # the script writes last is the only reliable status.
-LAYOUT_CELLS := hantrim_pnp hantrim_pair
+LAYOUT_CELLS := hantrim_pnp hantrim_res hantrim_pair
 MAGIC_RC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -61,6 +61,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout-plots: layout
 	$(LAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/hantrim_pnp.gds doc/plots/layout_pnp.png
+	$(LAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/hantrim_res.gds doc/plots/layout_res.png --window 985,-6,1055,36
 	$(LAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/hantrim_pair.gds doc/plots/layout_pair.png
 
 clean:

@@ -22,7 +22,9 @@ STRINGS = [
     ("rtop", "VBG", "VREF", 7, "divider top, 252 units draw 1.6 uA"),
     ("rbot", "VREF", "VSSA", 245, "divider bottom, 245/252 of VBG gives 1.200 V"),
 ]
-DUMMIES = 4
+# two at each end of the divider and of the core, six in the core's last
+# groups where branch A has ended
+DUMMIES = 12
 
 
 def segment(name, node_a, node_b):
@@ -54,12 +56,6 @@ def netlist():
     lines += ["", "* End dummies"]
     lines += [segment(f"dummy_{index}", "VSSA", "VSSA") for index in range(DUMMIES)]
     lines += [
-        "",
-        "* Wire loads",
-        "Cwire_tapp TAPP VSSA 10f  $ estimate, dropped when drawn",
-        "Cwire_tapn TAPN VSSA 10f  $ estimate, dropped when drawn",
-        "Cwire_vbg  VBG  VSSA 30f  $ estimate, dropped when drawn",
-        "Cwire_vref VREF VSSA 20f  $ estimate, dropped when drawn",
         "",
         ".ends hantrim_res",
         "",

@@ -27,6 +27,21 @@ class ImageSize(unittest.TestCase):
             plot_layout.image_size(0.0, 30.0)
 
 
+class Window(unittest.TestCase):
+    def test_window_in_order(self):
+        self.assertEqual(plot_layout.parse_window("990,-6,1050,36"), [990.0, -6.0, 1050.0, 36.0])
+
+    def test_reversed_window_fails(self):
+        with self.assertRaises(SystemExit):
+            plot_layout.parse_window("1050,-6,990,36")
+
+    def test_garbled_window_fails(self):
+        with self.assertRaises(SystemExit):
+            plot_layout.parse_window("990,-6,1050")
+        with self.assertRaises(SystemExit):
+            plot_layout.parse_window("left,-6,1050,36")
+
+
 class InputFile(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()

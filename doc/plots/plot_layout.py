@@ -33,7 +33,17 @@ def image_size(width_um, height_um):
     return max(SHORT_SIDE_MIN_PX, round(LONG_SIDE_PX * width_um / height_um)), LONG_SIDE_PX
 
 
-def render(gds, target, layer_properties):
+def parse_window(text):
+    try:
+        values = [float(value) for value in text.split(",")]
+    except ValueError:
+        raise SystemExit(f"--window {text}: expected four numbers in um, x1,y1,x2,y2")
+    if len(values) != 4 or values[2] <= values[0] or values[3] <= values[1]:
+        raise SystemExit(f"--window {text}: expected x1,y1,x2,y2 with x2 > x1 and y2 > y1")
+    return values
+
+
+def render(gds, target, layer_properties, window=None):
     import klayout.db as db
     import klayout.lay as lay
 
@@ -48,8 +58,11 @@ def render(gds, target, layer_properties):
     view.zoom_fit()
 
     box = view.active_cellview().layout().top_cell().dbbox()
+    if window:
+        box = db.DBox(*window)
+        view.zoom_box(box)
     width, height = image_size(box.width(), box.height())
-    view.save_image_with_options(str(target), width, height, 0, 0, 0, db.DBox(), False)
+    view.save_image_with_options(str(target), width, height, 0, 0, 0, box if window else db.DBox(), False)
     return box, width, height
 
 
@@ -57,11 +70,13 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
+    parser.add_argument("--window", help="part of the layout to show, x1,y1,x2,y2 in um")
     options = parser.parse_args(arguments)
 
+    window = parse_window(options.window) if options.window else None
     gds = check_gds(options.gds)
     layer_properties = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    box, width, height = render(gds, options.png, layer_properties if layer_properties.is_file() else None)
+    box, width, height = render(gds, options.png, layer_properties if layer_properties.is_file() else None, window)
     print(f"{options.png}: {box.width():.1f} x {box.height():.1f} um at {width} x {height} px")
 
 

@@ -1,0 +1,196 @@
+# ---------------------------------------------------------------------------
+# hantrim_res.tcl  Core and divider resistor array, one row
+# ---------------------------------------------------------------------------
+# Matching: every resistor is a string of the same res_high_po unit, and all
+# units share one row inside one guard ring (one substrate tie). The two
+# core branches are interleaved ABBA by unit, so each tap sees the same
+# neighbours and the same body capacitance. A branch's links alternate
+# between the inner and outer level, so both strings get equal wiring.
+# TAPP and TAPN leave by mirrored metal2 routes of equal length.
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# ------------------------------------------------------------ plan
+# Row order: two dummies, the divider (rtop then rbot, running leftward from
+# VBG), two dummies, the interleaved core, two dummies.
+set divider_units 252
+set rtop_units    7
+set core_slots    128
+set ra_units      25
+set branch_a      58
+set branch_b      64
+set rb_b_end      58
+
+set divider_start 2
+set divider_end   [expr {$divider_start + $divider_units - 1}]
+set core_start    [expr {$divider_end + 3}]
+set units         [expr {$core_start + $core_slots + 2}]
+
+# ------------------------------------------------------------ units
+# The generator spaces units 3.33 um apart. Terminal pads on metal1 span
+# 0.625 to 2.67 um and 27.62 to 29.665 um, and the guard ring runs along
+# y = 0 and y = 30.29 um.
+load hantrim_res
+box 0um 0um 0um 0um
+magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 R0 w 2.85 l 25 nx $units
+
+set pitch    3.33
+set first_x  1.99
+set pad_low  {0.625 2.67}
+set pad_high {27.62 29.665}
+set ring_low  0.0
+set ring_high 30.29
+set level_top    {{31.0 31.6} {32.2 32.8}}
+set level_bottom {{-1.6 -1.0} {-2.8 -2.2}}
+set pin_top    {34.0 35.0}
+set pin_bottom {-5.0 -4.0}
+
+proc unit_x {position} {
+    global pitch first_x
+    return [expr {$first_x + $position * $pitch}]
+}
+
+# ------------------------------------------------------------ wiring helpers
+# A link joins two unit terminals on one side at one level.
+proc link {side level from to} {
+    global pad_low pad_high level_top level_bottom
+    if {$side eq "top"} {
+        lassign [lindex $level_top $level] low high
+        set pad_edge [lindex $pad_high 1]
+        foreach position [list $from $to] {
+            set x [unit_x $position]
+            rect metal1 [expr {$x - 0.5}] [expr {$pad_edge - 0.2}] [expr {$x + 0.5}] $high
+        }
+    } else {
+        lassign [lindex $level_bottom $level] low high
+        set pad_edge [lindex $pad_low 0]
+        foreach position [list $from $to] {
+            set x [unit_x $position]
+            rect metal1 [expr {$x - 0.5}] $low [expr {$x + 0.5}] [expr {$pad_edge + 0.2}]
+        }
+    }
+    rect metal1 [expr {[unit_x $from] - 0.5}] $low [expr {[unit_x $to] + 0.5}] $high
+}
+
+# A terminal tied down to the guard ring, which is VSSA
+proc tie {side position} {
+    global pad_low pad_high ring_low ring_high
+    set x [unit_x $position]
+    if {$side eq "top"} {
+        rect metal1 [expr {$x - 0.5}] [expr {[lindex $pad_high 1] - 0.2}] [expr {$x + 0.5}] [expr {$ring_high + 0.2}]
+        rect viali [expr {$x - 0.3}] [expr {$ring_high - 0.17}] [expr {$x + 0.3}] [expr {$ring_high + 0.17}]
+    } else {
+        rect metal1 [expr {$x - 0.5}] [expr {$ring_low - 0.2}] [expr {$x + 0.5}] [expr {[lindex $pad_low 0] + 0.2}]
+        rect viali [expr {$x - 0.3}] [expr {$ring_low - 0.17}] [expr {$x + 0.3}] [expr {$ring_low + 0.17}]
+    }
+}
+
+# A metal2 exit from a metal1 level or pad at x, out to a pin row
+proc exit_route {x via_band from_y to_y} {
+    lassign $via_band low high
+    set middle [expr {($low + $high) / 2.0}]
+    rect via1 [expr {$x - 0.15}] [expr {$middle - 0.15}] [expr {$x + 0.15}] [expr {$middle + 0.15}]
+    rect metal2 [expr {$x - 0.3}] [expr {min($from_y, $to_y)}] [expr {$x + 0.3}] [expr {max($from_y, $to_y)}]
+}
+
+# ------------------------------------------------------------ dummies
+set dummies [list 0 1 [expr {$divider_end + 1}] [expr {$divider_end + 2}] \
+    [expr {$units - 2}] [expr {$units - 1}]]
+foreach slot {116 119 120 123 124 127} {
+    lappend dummies [expr {$core_start + $slot}]
+}
+foreach position $dummies {
+    tie top $position
+    tie bottom $position
+}
+
+# ------------------------------------------------------------ core strings
+# Branch A is Ra1 and Rb1 (VBG, TAPP, X), branch B is Ra2, Rb2 and R3 (VBG,
+# TAPN, Y, Z). In each group of four slots A takes the ends and B the
+# middle. Link k is on top for odd k; the link that spans two units is on
+# the outer level.
+proc slot {branch unit} {
+    set group [expr {($unit - 1) / 2}]
+    if {$branch eq "A"} {
+        return [expr {4 * $group + (($unit % 2) ? 0 : 3)}]
+    }
+    return [expr {4 * $group + (($unit % 2) ? 1 : 2)}]
+}
+
+foreach {branch count} [list A $branch_a B $branch_b] {
+    for {set unit 1} {$unit < $count} {incr unit} {
+        set from [expr {$core_start + [slot $branch $unit]}]
+        set to   [expr {$core_start + [slot $branch [expr {$unit + 1}]]}]
+        set side [expr {($unit % 2) ? "top" : "bottom"}]
+        set level [expr {abs($to - $from) > 1 ? 1 : 0}]
+        link $side $level [expr {min($from, $to)}] [expr {max($from, $to)}]
+    }
+}
+
+# ------------------------------------------------------------ divider string
+for {set unit 1} {$unit < $divider_units} {incr unit} {
+    set from [expr {$divider_end - $unit + 1}]
+    set side [expr {($unit % 2) ? "top" : "bottom"}]
+    link $side 0 [expr {$from - 1}] $from
+}
+tie bottom $divider_start
+
+# VBG joins the first unit of each string on the bottom inner level
+link bottom 0 $divider_end [expr {$core_start + 1}]
+link bottom 0 $core_start [expr {$core_start + 1}]
+
+# ------------------------------------------------------------ exits
+set top_from    [lindex $level_top 0 0]
+set top_to      [lindex $pin_top 1]
+set bottom_from [lindex $level_bottom 0 1]
+set bottom_to   [lindex $pin_bottom 0]
+
+# TAPP (A link 25, outer) and TAPN (B link 25, inner) rise on either side
+# of the same axis, and each crosses the other's link once.
+set axis [expr {([unit_x [expr {$core_start + 49}]] + [unit_x [expr {$core_start + 50}]]) / 2.0}]
+set tapp_x [expr {$axis + 0.8}]
+set tapn_x [expr {$axis - 0.8}]
+exit_route $tapp_x [lindex $level_top 1] $top_from $top_to
+exit_route $tapn_x [lindex $level_top 0] $top_from $top_to
+
+set vref_x [expr {([unit_x [expr {$divider_end - $rtop_units + 1}]] + [unit_x [expr {$divider_end - $rtop_units}]]) / 2.0}]
+exit_route $vref_x [lindex $level_top 0] $top_from $top_to
+
+set vbg_x [unit_x [expr {$core_start - 1}]]
+exit_route $vbg_x [lindex $level_bottom 0] $bottom_from $bottom_to
+
+set x_x [unit_x [expr {$core_start + [slot A $branch_a]}]]
+exit_route $x_x {1.4 1.8} 1.9 $bottom_to
+
+set y_x [unit_x [expr {$core_start + 116}]]
+exit_route $y_x [lindex $level_bottom 1] [lindex $level_bottom 1 1] $bottom_to
+
+set z_x [unit_x [expr {$core_start + [slot B $branch_b]}]]
+exit_route $z_x {1.4 1.8} 1.9 $bottom_to
+
+# ------------------------------------------------------------ ports
+lassign $pin_top low high
+foreach {name x} [list TAPP $tapp_x TAPN $tapn_x VREF $vref_x] {
+    pin $name metal2 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+}
+lassign $pin_bottom low high
+foreach {name x} [list VBG $vbg_x X $x_x Y $y_x Z $z_x] {
+    pin $name metal2 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+}
+set vssa_x [unit_x 0]
+pin VSSA metal1 [expr {$vssa_x - 0.5}] [expr {[lindex $pad_high 1] - 0.2}] [expr {$vssa_x + 0.5}] [expr {$ring_high + 0.2}]
+
+# ------------------------------------------------------------ output
+select top cell
+file mkdir build/layout
+gds write build/layout/hantrim_res.gds
+quit -noprompt
