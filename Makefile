@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check-tools wake test unit signoff netlists plots clean
+.PHONY: all check-tools wake test unit signoff netlists plots clean crossings wake-noisy-1g
 
 all: cosim
 
@@ -20,6 +20,37 @@ check-tools:
 # ------------------------------------------------------------ main simulation
 wake: check-tools cosim
 	signoff sim signoff/hantrim.toml wake --corner tt
+
+# ------------------------------------------------------------ runs outside CI
+# Both write signoff's output beside their run folder and keep its exit
+# status, so a failed run still leaves its log and results.
+CROSSINGS        := sweeps/hantrim_crossings.toml
+CROSSING_BENCHES := stb psrr balance offset cmp detect startup powerdown wake
+CROSSING_CORNERS := ss_hot_low,ff_cold_high,ss_rc_low,ff_rc_high,ff_hot_low
+CROSSINGS_OUT    := build/signoff/hantrim_crossings
+
+WAKE_1G         := sweeps/hantrim_wake_1g.toml
+WAKE_1G_CORNERS := tt,ss_cold,ff_hot
+WAKE_1G_OUT     := build/signoff/hantrim_wake_1g
+WAKE_1G_DOC     := doc/wake_noisy_1g.md
+
+crossings: check-tools cosim
+	@mkdir -p build/signoff
+	signoff sim -j 2 --out $(CROSSINGS_OUT) $(CROSSINGS) $(CROSSING_BENCHES) \
+		--corner $(CROSSING_CORNERS) > $(CROSSINGS_OUT).log 2>&1; \
+	status=$$?; cat $(CROSSINGS_OUT).log; exit $$status
+
+wake-noisy-1g: check-tools cosim
+	@mkdir -p build/signoff
+	signoff sim -j 2 --out $(WAKE_1G_OUT) $(WAKE_1G) wake_noisy --at fin=1e9 \
+		--corner $(WAKE_1G_CORNERS) > $(WAKE_1G_OUT).log 2>&1; \
+	status=$$?; cat $(WAKE_1G_OUT).log; \
+	$(PYTHON) sweeps/collect_runs.py $(WAKE_1G_OUT) $(WAKE_1G_OUT).log $(WAKE_1G_DOC) \
+		--bench wake_noisy --corners $(WAKE_1G_CORNERS) \
+		--figures vref_v,trim_code,vref_quiet_v,trim_code_quiet,shift_pct \
+		--title "Calibrated wake under 1 GHz supply injection" \
+		--command "make wake-noisy-1g" --commit "$$(git describe --always --dirty)" || exit 1; \
+	exit $$status
 
 # ------------------------------------------------------------ tests
 unit:
