@@ -68,31 +68,33 @@ if integ_error gt 0.05
 end
 
 * ------------------------------------------------------------ resistor share
-* Rb2 is 33 series units of res_high_po, each a head and a body resistor.
-* Its share of the output noise power at 1 Hz must be a positive number,
-* which shows that the poly resistors are noisy in this run.
+* The VBN floor in hantrim_bias is 20 series units of res_high_po, each a
+* head and a body resistor. Its part of the output noise at 1 Hz must be a
+* positive number, which shows that the poly resistors are noisy in this
+* run. It is far below the total, which the pnp and pair flicker noise set. The drawn core's resistors are renumbered by extraction, so a
+* string of a schematic leaf is named here.
 set head = ".rhead"
 set body = ".rbody"
-let rb2_power = 0*onoise_spectrum
-let k = 0
-while k lt 33
-  set unit = "onoise_r.xdut.xres.xrb2_$&k"
-  let rb2_power = rb2_power + {$unit$head}^2 + {$unit$body}^2
+let floor_power = 0*onoise_spectrum
+let k = 1
+while k le 20
+  set unit = "onoise_r.xdut.xbias.xrfn$&k"
+  let floor_power = floor_power + {$unit$head}^2 + {$unit$body}^2
   let k = k + 1
 end
-let rb2_share = rb2_power/(onoise_spectrum^2)
-let rb2_share_1hz = rb2_share[at_1hz]
-let rb2_ppm = 1e6*rb2_share_1hz
-echo "noise: Rb2 gives $&rb2_ppm ppm of the output noise power at 1 Hz"
+let floor_share = floor_power/(onoise_spectrum^2)
+let floor_share_1hz = floor_share[at_1hz]
+let floor_nv = 1e9*sqrt(floor_power[at_1hz])
+echo "noise: the VBN floor gives $&floor_nv nV/rtHz at VREF at 1 Hz"
 * A nan is the one value that is unequal to itself
-if (rb2_share_1hz le 0) or (rb2_share_1hz ne rb2_share_1hz)
-  echo "noise: Rb2 makes no noise, so the resistor models are silent"
+if (floor_share_1hz le 0) or (floor_share_1hz ne floor_share_1hz)
+  echo "noise: the VBN floor makes no noise, so the resistor models are silent"
   set failed = 1
 end
 
 * ------------------------------------------------------------ figures
 if $failed = 0
-  echo "rb2_share_ppm = $&rb2_ppm"
+  echo "floor_nv_1hz = $&floor_nv"
   echo "vn_1hz_uv = $&vn_1hz_uv"
   echo "vn_0p1_10hz_uv = $&vn_0p1_10hz_uv"
 else
