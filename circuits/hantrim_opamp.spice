@@ -22,9 +22,17 @@ XMT2 TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4
 
 XPAIR INP INN D1 D2 TAIL VSSA hantrim_pair
 
+* Cascode gate filter, 100 kOhm and 1 pF
+* D2 is the Miller return and follows the cascode gate. VBC carries supply
+* ripple from its bias leg, so Cc pumped it into G1 and cost about 10 dB of
+* PSRR at 1 MHz. A slower filter lags VBC at start-up and starves the
+* mirror while the first stage pulls G2 back from the overshoot.
+XRCF VBC  VBCF VSSA sky130_fd_pr__res_high_po w=1 l=300  $ one 98 kOhm segment, 0.1 us with 1 pF, short against the wake
+XCCF VBCF VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 22 x 22 um MIM, 1 pF to ground
+
 * Cascodes on both drains keep the pair's drains symmetric
-XMC1 DM  VBC D1 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 4 keeps Vgs near 0.5 V, D1 and D2 near 0.75 V
-XMC2 G1  VBC D2 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 4 keeps Vgs near 0.5 V, D1 and D2 near 0.75 V
+XMC1 DM  VBCF D1 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 4 keeps Vgs near 0.5 V, D1 and D2 near 0.75 V
+XMC2 G1  VBCF D2 VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 4 keeps Vgs near 0.5 V, D1 and D2 near 0.75 V
 
 * Mirror load, 4 x 100 um2 a side for the offset budget
 XML1 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 um2 unit, four a side for the offset budget
