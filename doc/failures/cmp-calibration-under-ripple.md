@@ -19,3 +19,5 @@ The same hand-run trim deck then gave codes 29, 30, 29 and 29 at 10 MHz against 
 ## What is still open
 
 The comparator alone still misreads one step under ripple. In the cmp bench at tt, whose G1 stand-in now has 75 fF to VDDA and 5 fF to VSSA, the threshold found by bisection with 150 mV at 10 MHz spans -4.05 to +1.52 nA over four ripple phases (one step is 2.4 nA), against -0.94 nA on a quiet supply. The row cmp_minus_1lsb_ripple stays on the pending list with this figure: -1 step is read high at some ripple phase at tt, ss_cold and ff_hot, while +1 step is read correctly at every phase and corner. Setting the 5 fF to VSSA to zero still left -2.46 to +0.96 nA, so the rest comes from ground-referenced capacitance inside the comparator (the sink's and the clamp's junctions on D) sampled at the reset release. In the macro this error is within one or two codes, well inside the 1 % of wake_under_injection.
+
+The stand-in bench was later replaced by one that drives the comparator through the real first stage. Its ripple case is treated in cmp-ripple-first-stage-charge.md.
