@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check-tools wake test unit signoff netlists plots clean
+.PHONY: all check-tools wake test unit signoff layout netlists plots layout-plots clean crossings wake-noisy-1g
 
 all: cosim
 
@@ -13,25 +13,71 @@ all: cosim
 check-tools:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set; point it at the folder that holds sky130A" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "error: no sky130A models under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; }
-	@for tool in ngspice verilator signoff; do \
-		command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not on PATH; Hantrim needs it to simulate and sign off" >&2; exit 1; }; \
+	@for tool in ngspice verilator magic signoff; do \
+		command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not on PATH; Hantrim needs it to draw, simulate and sign off" >&2; exit 1; }; \
 	done
+
+# ------------------------------------------------------------ layout
+# Magic returns 0 even when a script stops on a Tcl error, so the GDS that
+# the script writes last is the only reliable status.
+LAYOUT_CELLS := hantrim_pnp hantrim_res hantrim_pair
+MAGIC_RC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl | check-tools
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/layout/$*.log 2>&1 || true
+	@test -f $@ || { tail -n 20 build/layout/$*.log >&2; \
+		echo "error: magic did not write $@ (log: build/layout/$*.log)" >&2; exit 1; }
 
 # ------------------------------------------------------------ main simulation
 wake: check-tools cosim
 	signoff sim signoff/hantrim.toml wake --corner tt
 
+# ------------------------------------------------------------ runs outside CI
+# Both write signoff's output beside their run folder and keep its exit
+# status, so a failed run still leaves its log and results.
+CROSSINGS        := sweeps/hantrim_crossings.toml
+CROSSING_BENCHES := stb psrr balance offset cmp detect startup powerdown wake
+CROSSING_CORNERS := ss_hot_low,ff_cold_high,ss_rc_low,ff_rc_high,ff_hot_low
+CROSSINGS_OUT    := build/signoff/hantrim_crossings
+
+WAKE_1G         := sweeps/hantrim_wake_1g.toml
+WAKE_1G_CORNERS := tt,ss_cold,ff_hot
+WAKE_1G_OUT     := build/signoff/hantrim_wake_1g
+WAKE_1G_DOC     := doc/wake_noisy_1g.md
+
+crossings: check-tools cosim
+	@mkdir -p build/signoff
+	signoff sim -j 2 --out $(CROSSINGS_OUT) $(CROSSINGS) $(CROSSING_BENCHES) \
+		--corner $(CROSSING_CORNERS) > $(CROSSINGS_OUT).log 2>&1; \
+	status=$$?; cat $(CROSSINGS_OUT).log; exit $$status
+
+wake-noisy-1g: check-tools cosim
+	@mkdir -p build/signoff
+	signoff sim -j 2 --out $(WAKE_1G_OUT) $(WAKE_1G) wake_noisy --at fin=1e9 \
+		--corner $(WAKE_1G_CORNERS) > $(WAKE_1G_OUT).log 2>&1; \
+	status=$$?; cat $(WAKE_1G_OUT).log; \
+	$(PYTHON) sweeps/collect_runs.py $(WAKE_1G_OUT) $(WAKE_1G_OUT).log $(WAKE_1G_DOC) \
+		--bench wake_noisy --corners $(WAKE_1G_CORNERS) \
+		--figures vref_v,trim_code,vref_quiet_v,trim_code_quiet,shift_pct \
+		--title "Calibrated wake under 1 GHz supply injection" \
+		--command "make wake-noisy-1g" --commit "$$(git describe --always --dirty)" || exit 1; \
+	exit $$status
+
 # ------------------------------------------------------------ tests
 unit:
 	$(PYTHON) tests/run.py
 
-signoff: check-tools cosim
+signoff: check-tools cosim layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test: check-tools cosim lint-rtl unit signoff
+test: check-tools cosim lint-rtl unit layout signoff
 	@echo "test: unit tests, RTL lint and signoff run on $(words $(CONFIGS)) configuration(s) finished"
 
 # ------------------------------------------------------------ generated files
@@ -40,6 +86,14 @@ netlists:
 
 plots:
 	$(PYTHON) doc/plots/plot_wake.py build/signoff/hantrim.sim.wake/spec/wake/tt/wake_waveforms.txt doc/plots/wake_tt.png
+
+# Layout pictures need KLayout's Python module, which PYTHON_EXE has here.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout-plots: layout
+	$(LAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/hantrim_pnp.gds doc/plots/layout_pnp.png
+	$(LAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/hantrim_res.gds doc/plots/layout_res.png --window 985,-6,1055,36
+	$(LAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/hantrim_pair.gds doc/plots/layout_pair.png
 
 clean:
 	rm -rf build
