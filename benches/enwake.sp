@@ -33,6 +33,7 @@ Cload vref 0 10p
 .tran 5n {ton + toff + 30u} 0 5n uic
 
 .control
+save vdda en vref done supok cal rst valid t0 t1 t2 t3 t4 t5 xdut.idac xdut.g2 xdut.vbg
 run
 meas tran en_rise when v(en)=0.9 rise=2
 let tend = time[length(time)-1]
@@ -45,5 +46,19 @@ echo "wake_us = $&wake_us"
 let tlow = en_rise - 0.1u
 meas tran done_low find v(done) at=$&tlow
 meas tran supok_low find v(supok) at=$&tlow
+
+* DAC reference when the second search starts, against its final value
+meas tran idac_v avg v(xdut.idac) from=$&tfrom to=$&tend
+meas tran cal_rise when v(cal)=0.9 rise=2
+meas tran idac_at_cal find v(xdut.idac) at=cal_rise
+let idac_err_mv = (idac_at_cal - idac_v)*1e3
+echo "idac_err_mv = $&idac_err_mv"
+
+let code = (v(t0) gt 0.9) + 2*(v(t1) gt 0.9) + 4*(v(t2) gt 0.9) + 8*(v(t3) gt 0.9) + 16*(v(t4) gt 0.9) + 32*(v(t5) gt 0.9)
+let tcode = tend - 1u
+meas tran code_final find code at=$&tcode
+let trim_code = code_final
+echo "trim_code = $&trim_code"
+wrdata enwake_waveforms.txt v(en) v(done) v(cal) code v(vref) v(xdut.idac) v(xdut.g2) v(xdut.vbg)
 .endc
 .end

@@ -35,7 +35,10 @@ XMhys    TH    SOKB  A     VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.
 XMD      A     VBG   S     VSSA  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ weak inversion at the 0.15 uA trip, falling trip near 0.5 V
 XRdeg    S     VSSA  VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 0.15 uA x 2 MOhm lifts the rising trip to about 1 V
 XMdeg    S     DONE  VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ shorts Rdeg once DONE is high, the hysteresis
-XMaclr   A     ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ holds A at a rail in power-down, chain already cut
+* A is held at VDDA in power-down, which reads as a dead core. Held at
+* VSSA, it read as alive the moment EN rose, and the wake by EN asserted
+* DONE 1 us later, before the core had started.
+XMaset   A     EN    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, chain already cut
 
 Cwire_ts TS    VSSA  5f  $ wire estimate, dropped when drawn
 Cwire_a  A     VSSA  5f  $ wire estimate, dropped when drawn
