@@ -60,7 +60,7 @@ XMb_n2   BD    ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 
 * RC filter
 XRfd     BD    FD    VSSA  sky130_fd_pr__res_high_po     w=0.35 l=1000   $ 1 MOhm
-XCfd     FD    VSSA  sky130_fd_pr__cap_mim_m3_1  w=22 l=22               $ 1 pF, 1 us with Rfd, 60x down at 10 MHz
+XCfd     FD    VSSA  sky130_fd_pr__cap_mim_m3_1  w=19 l=19               $ 0.72 pF, 0.72 us with Rfd, 40x down at 10 MHz; 0.5 pF let DONE rise on the tail of the 5 us ramp
 XMfdclr  FD    ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cfd in 10 ns
 
 * Schmitt trigger
@@ -93,12 +93,12 @@ XMpi_n   PDB   PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 * held until DONE. Released at the unfiltered sense, it leaves VBG near
 * 1.0 V, the first stage drives G2 below its working point and VREF
 * overshoots (doc/failures/startup-clamp-release.md).
-XMrsw    RS    PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ cuts the replica after DONE; wide, so its drop stays near 10 mV (estimate)
+XMrsw    RS    PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58  $ cuts the replica after DONE; wide, so its drop stays near 10 mV (estimate)
 XMrep1   KR    KR    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ MP_OUT unit, two at its working current
 XMrep2   KR    KR    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ as above
 XRsink   KR    KS    VSSA  sky130_fd_pr__res_high_po     w=0.35 l=560    $ about 2.2 uA at tt; 0.7 MOhm starved the floor at ss_cold
-XMsink   KS    PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ near ground, full gate drive
-XMtie    G2    PDB   KR    VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt passes KR near 0.9 V at ss_cold
+XMsink   KS    PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ near ground, full gate drive
+XMtie    G2    PDB   KR    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ lvt passes KR near 0.9 V at ss_cold; at w=1 the first stage pulled G2 40 mV through it
 
 * After DONE, KR is taken to VSSA, so XMtie sees G2 as its source and a
 * reverse gate drive. Left near VDDA, KR made XMtie leak into G2 at ff_hot
@@ -152,7 +152,7 @@ XMbs_n2  BS    DONEB VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 
 * RC filter
 XRfs     BS    FS    VSSA  sky130_fd_pr__res_high_po     w=0.35 l=1000   $ 1 MOhm
-XCfs     FS    VSSA  sky130_fd_pr__cap_mim_m3_1  w=22 l=22               $ 1 pF, 1 us with Rfs
+XCfs     FS    VSSA  sky130_fd_pr__cap_mim_m3_1  w=16 l=16               $ 0.5 pF, 0.5 us with Rfs; runs after DONE, and 1 pF pushed VALID past 25 us at ss_cold
 XMfsclr  FS    ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cfs in 10 ns
 
 * Schmitt trigger

@@ -12,6 +12,24 @@ IDAC carries the gates of all 127 DAC units and of the reference diode, about 1.
 
 The reference current into the IDAC diode was raised four times, with four bias units in series on VBR instead of sixteen on VBN, and the diode was made 136 DAC units instead of 34, so the unit current is unchanged. By the gate count the slew is about 2.5 times faster (an estimate, not measured), and the wake bench at tt calibrates to code 29 as before.
 
+## Wake by EN
+
+The wake by EN had two faults of its own, measured in the enwake bench on the schematic at ed8ce3b (the merge with the comparator and op-amp filters). With EN low for 20 us, VREF settled at 1.1504 V at ss_cold, outside the function limits, and at tt IDAC was still 137 mV above its final value when CAL rose (code 32 against 31 in the wake bench).
+
+The first fault was in the core-alive sense. In power-down A was held at VSSA, which reads as a live core, so DONE rose 1 us after EN, before the core had started, and VREF peaked near 1.49 V at tt. The floor was released at once and the search began 4.5 us after EN. The second was IDAC itself, which starts from VDDA and slews on its own sink.
+
+A is now held at VDDA in power-down, so the wake by EN waits for the core like the wake from a supply ramp. A timer of 3 MOhm and 1 pF in hantrim_bias then lets two VBR units pull IDAC down for about 2 us after EN. The units are biased from VBR and not from VBN, because VBN is overdriven during the start-up while VBR is bounded by the conveyor.
+
+The attempts are listed in the table below, each run in the enwake bench on the schematic, with the DAC reference error taken when CAL rises in the second wake.
+
+| Attempt | Boost | IDAC error at CAL | VREF |
+|---------|-------|-------------------|------|
+| 1, commit 52db2da | two VBN units, 4 MOhm timer | -2.1 mV tt, -0.13 mV ss_cold, -8.3 mV ff_hot (EN low 2 us) | 1.2028, 1.2012, 1.1997 V |
+| 2 | two VBR units, 4 MOhm timer | +0.05 mV ss_cold (20 us), -9.0 mV ff_hot (2 us) | 1.2012, 1.1998 V |
+| 3 | two VBR units, 3 MOhm timer | see the results below | |
+
+In attempt 1 the wake_by_enable_vref row held at tt, ss_cold and ff_hot for EN low 2 us and 20 us, and the code matched the wake bench at tt and ss_cold (31). At ff_hot it read 31 against 30.
+
 ## Open
 
-The wake by EN still searches before IDAC has settled. In power-down IDAC is pulled to VDDA, and after EN it slews at about 70 mV/us. In the enwake bench at tt it moved from 1.47 to 1.35 V during the search (final 1.335 V), the search ended at code 23 against 29 in the wake bench, and VREF settled at 1.2186 V against 1.2068 V (probe of the enwake run, schematic). The same run at ss_cold with EN low for 2 us gave 1.2558 V. A larger reference current with a larger diode, or an IDAC held near its working level by a bounded current until DONE, would close it.
+At ff_hot IDAC is still several mV below its final value when CAL rises. The DAC diode there works at a Vsg near 0.21 V, deep in weak inversion, and with about 14 pF on IDAC it recovers from below with a time constant near 2 us. Every boost that reaches the target in time at ss_cold pulls IDAC 200 mV or more below it at ff_hot. A boost that stops when the diode current reaches a fraction of its working value, sensed by a DAC-unit copy on IDAC, would remove the dip. The row holds, but the search at ff_hot still runs on a reference that is settling.

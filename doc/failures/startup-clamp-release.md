@@ -37,6 +37,34 @@ The peaks from the wake bench on the schematic, on commit 2744492 (Rsink at 0.56
 
 The row holds at tt and ff_hot. At ff_hot the peak falls during the ramp, because DONE rises at VDDA near 1.58 V and the loop lags the rest of the ramp.
 
+## After the merge with the op-amp filters
+
+The merge at ed8ce3b added a 98 kOhm and 1 pF filter on the op-amp's cascode gate, which lags VBC during the start-up. On that commit the wake bench on the schematic gave the peaks below, and VALID at ss_cold came 0.85 us past the valid_time row.
+
+| Corner | vref_peak_v | valid_us |
+|--------|-------------|----------|
+| tt | 1.2711 V | 22.35 |
+| ss_cold | 1.3576 V | 25.85 |
+| ff_hot | 1.2528 V | 20.10 |
+
+At ss_cold G2 sat on the floor 0.724 V below VDDA, within 5 mV of its working point, until VBG passed about 0.95 V. The first stage then pulled G2 80 mV lower through the replica and the tie, and VBG reached 1.42 V. Part of that drop is across XMtie, which at w=1 passes the first stage's pull of about 2 uA.
+
+## Attempts on the floor
+
+Each attempt was run in the wake bench on the schematic, on the working tree ahead of the commit that follows this note. The DONE filter is Rfd with Cfd and the SUPOK filter is Rfs with Cfs.
+
+| Attempt | Change from ed8ce3b | tt peak | ss_cold peak, valid_us | ff_hot peak |
+|---------|---------------------|---------|------------------------|-------------|
+| 1 | eight replica units, Rsink 0.14 MOhm | | 1.2928 V, 25.73 | |
+| 2 | as 1, XMtie w=4 | | 1.2032 V, 25.60 | |
+| 3 | as 2, Rsink 0.125 MOhm, Cfd and Cfs 0.5 pF | 1.572 V | 1.2349 V, 23.85 | |
+| 4 | as 3, Cfd 1 pF | 1.3591 V | 1.2443 V, 24.48 | 1.3986 V |
+| 5 | four units, Rsink 0.33 MOhm, XMtie w=4, Cfs 0.5 pF | | 1.2051 V, 25.98 | |
+| 6 | two units, Rsink 0.56 MOhm, XMtie w=4, Cfs 0.5 pF | 1.2198 V | 1.2433 V, 25.35 | |
+| 7 | as 6, Cfd 0.72 pF | 1.2169 V | 1.2433 V, 24.98 | 1.3896 V |
+
+A stiff floor removes the pull at ss_cold but holds MP_OUT at the floor current wherever that current is above the working point. The floor current is (VDDA - Vsg)/Rsink, and at ff_hot (1.98 V, low resistors) it is well above the working current, so with the wide tie the first stage can no longer lift G2 and VBG runs high until DONE. In attempt 3 DONE rose at 4.75 us on the tail of the 5 us ramp at tt, the floor let go while VDDA was still rising and VREF peaked at 1.572 V, so Cfd stays at 0.72 pF or more. Halving Cfs is safe because SUPOK is gated by DONE.
+
 ## Open
 
 At ss_cold the floor is still soft. The replica's current comes from (VDDA - Vsg)/Rsink, which is lowest at 1.62 V, while the first stage pulls up to 2.2 uA from G2 into the same replica. G2 falls 40 mV below the floor, MP_OUT carries about twice its working current, and VREF peaks at 1.272 V at 7.7 us. A floor current that does not depend on the supply, and a replica stiff against the first stage's pull, are the next step. EN wake has a fault of the same family: with VDDA already up, A is released from VSSA through the slow chain, BD reads the core as alive, and DONE can rise before the core runs (enwake at tt, VREF 1.346 V at 2.5 us in the first wake, from a probe of the run, not a bench figure).
