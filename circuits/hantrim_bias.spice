@@ -150,12 +150,12 @@ XUI  IDAC EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 * ------------------------------------------------------------ IDAC wake boost
 * IDAC starts from VDDA after EN and slews at about 70 mV/us on its own
 * sink, too slowly for the search. Two VBR units pull it down for about
-* 2 us after EN, timed by Rtb and Ctb, and are then cut. IDAC comes back
+* 3 us after EN, timed by Rtb and Ctb, and are then cut. IDAC comes back
 * up to its working level from below within a few diode time constants.
 XTBP TBS  ENB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ timer switch, L 0.5 for leakage
-XRTB1 TBS  rtb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=1500  $ 1.5 MOhm, two for 3 MOhm
-XRTB2 rtb1 TB   VSSA sky130_fd_pr__res_high_po w=0.35 l=1500  $ 1.5 MOhm, two for 3 MOhm
-XCTB TB   VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, 3 us with Rtb, trips near 2 us
+XRTB1 TBS  rtb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 2 MOhm, two for 4 MOhm
+XRTB2 rtb1 TB   VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 2 MOhm, two for 4 MOhm
+XCTB TB   VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, 4 us with Rtb, trips near 2.8 us; 3 MOhm ended the boost early at ss_cold
 XTBN TB   ENB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ empties Ctb in power-down
 XTIP TBB  TB   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width, L for low leakage hot
 XTIN TBB  TB   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as above

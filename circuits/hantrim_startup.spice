@@ -152,7 +152,7 @@ XMbs_n2  BS    DONEB VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 
 * RC filter
 XRfs     BS    FS    VSSA  sky130_fd_pr__res_high_po     w=0.35 l=1000   $ 1 MOhm
-XCfs     FS    VSSA  sky130_fd_pr__cap_mim_m3_1  w=16 l=16               $ 0.5 pF, 0.5 us with Rfs; runs after DONE, and 1 pF pushed VALID past 25 us at ss_cold
+XCfs     FS    VSSA  sky130_fd_pr__cap_mim_m3_1  w=22 l=22               $ 1 pF, 1 us with Rfs; 0.5 pF let SUPOK rise at 1.35 V in the detect bench
 XMfsclr  FS    ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cfs in 10 ns
 
 * Schmitt trigger

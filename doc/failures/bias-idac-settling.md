@@ -26,10 +26,11 @@ The attempts are listed in the table below, each run in the enwake bench on the 
 |---------|-------|-------------------|------|
 | 1, commit 52db2da | two VBN units, 4 MOhm timer | -2.1 mV tt, -0.13 mV ss_cold, -8.3 mV ff_hot (EN low 2 us) | 1.2028, 1.2012, 1.1997 V |
 | 2 | two VBR units, 4 MOhm timer | +0.05 mV ss_cold (20 us), -9.0 mV ff_hot (2 us) | 1.2012, 1.1998 V |
-| 3 | two VBR units, 3 MOhm timer | see the results below | |
+| 3, commit 3ebb81c | two VBR units, 3 MOhm timer, with the start-up of that commit | +3.6 mV ss_cold, -7.1 mV ff_hot (EN low 2 us), +34.6 mV ss_cold (20 us) | 1.2012, 1.1977, 1.2012 V |
+| 4 | two VBR units, 4 MOhm timer, final start-up | +0.15 mV ss_cold (20 us), -8.65 mV ff_hot (2 us) | 1.2012, 1.1998 V |
 
-In attempt 1 the wake_by_enable_vref row held at tt, ss_cold and ff_hot for EN low 2 us and 20 us, and the code matched the wake bench at tt and ss_cold (31). At ff_hot it read 31 against 30.
+In attempt 1 the wake_by_enable_vref row held at tt, ss_cold and ff_hot for EN low 2 us and 20 us, and the code matched the wake bench at tt and ss_cold (31). At ff_hot it read 31 against 30. The 3 MOhm timer of attempt 3 ended the boost before IDAC reached its target at ss_cold, so the design keeps attempt 4. At ff_hot it reads code 31 (1.1998 V) where the wake bench on the same netlist reads 32 (1.1977 V).
 
 ## Open
 
-At ff_hot IDAC is still several mV below its final value when CAL rises. The DAC diode there works at a Vsg near 0.21 V, deep in weak inversion, and with about 14 pF on IDAC it recovers from below with a time constant near 2 us. Every boost that reaches the target in time at ss_cold pulls IDAC 200 mV or more below it at ff_hot. A boost that stops when the diode current reaches a fraction of its working value, sensed by a DAC-unit copy on IDAC, would remove the dip. The row holds, but the search at ff_hot still runs on a reference that is settling.
+At ff_hot IDAC is still several mV below its final value when CAL rises. The DAC diode there works at a Vsg near 0.21 V, deep in weak inversion, and with about 14 pF on IDAC it recovers from below with a time constant near 2 us. Every boost that reaches the target in time at ss_cold pulls IDAC 200 mV or more below it at ff_hot. A boost that stops when the diode current reaches a fraction of its working value, sensed by a DAC-unit copy on IDAC, would remove the dip. A shorter timer helps ff_hot only a little and leaves IDAC tens of mV high at ss_cold (attempt 3). The row holds at every corner, but at ff_hot the search still runs on a reference that is settling by several mV.

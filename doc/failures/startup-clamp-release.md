@@ -62,9 +62,16 @@ Each attempt was run in the wake bench on the schematic, on the working tree ahe
 | 5 | four units, Rsink 0.33 MOhm, XMtie w=4, Cfs 0.5 pF | | 1.2051 V, 25.98 | |
 | 6 | two units, Rsink 0.56 MOhm, XMtie w=4, Cfs 0.5 pF | 1.2198 V | 1.2433 V, 25.35 | |
 | 7 | as 6, Cfd 0.72 pF | 1.2169 V | 1.2433 V, 24.98 | 1.3896 V |
+| 8 | as 7, Cfs back to 1 pF | 1.2511 V | 1.2426 V, 25.60 | 1.3504 V |
 
-A stiff floor removes the pull at ss_cold but holds MP_OUT at the floor current wherever that current is above the working point. The floor current is (VDDA - Vsg)/Rsink, and at ff_hot (1.98 V, low resistors) it is well above the working current, so with the wide tie the first stage can no longer lift G2 and VBG runs high until DONE. In attempt 3 DONE rose at 4.75 us on the tail of the 5 us ramp at tt, the floor let go while VDDA was still rising and VREF peaked at 1.572 V, so Cfd stays at 0.72 pF or more. Halving Cfs is safe because SUPOK is gated by DONE.
+A stiff floor removes the pull at ss_cold but holds MP_OUT at the floor current wherever that current is above the working point. The floor current is (VDDA - Vsg)/Rsink, and at ff_hot (1.98 V, low resistors) it is well above the working current, so with the wide tie the first stage can no longer lift G2 and VBG runs high until DONE. In attempt 3 DONE rose at 4.75 us on the tail of the 5 us ramp at tt, the floor let go while VDDA was still rising and VREF peaked at 1.572 V, so Cfd stays at 0.72 pF or more. Halving Cfs looked safe because SUPOK is gated by DONE, but with attempt 7 the detect bench at tt read supok_up_v at 1.350 V against at least 1.50 V, so attempt 8 restores it and the detect bench reads 1.551 V again.
+
+## Outcome
+
+The design keeps attempt 8, with two replica units, XMtie at w=4, Cfd at 0.72 pF and Cfs at 1 pF. VREF stays under 1.26 V at tt and ss_cold in the wake bench and at ss_cold in the wake_slow bench (1.2016 V on commit 3ebb81c, whose start-up differs only in Cfs). VALID at ss_cold comes at 25.60 us, against 25.85 us on ed8ce3b, so valid_time is still missed there by 0.6 us.
+
+The EN wake had its own fault in the same block. In power-down A was held at VSSA, which reads as a live core, and DONE rose 1 us after EN. A is now held at VDDA (XMaset), as described in bias-idac-settling.md.
 
 ## Open
 
-At ss_cold the floor is still soft. The replica's current comes from (VDDA - Vsg)/Rsink, which is lowest at 1.62 V, while the first stage pulls up to 2.2 uA from G2 into the same replica. G2 falls 40 mV below the floor, MP_OUT carries about twice its working current, and VREF peaks at 1.272 V at 7.7 us. A floor current that does not depend on the supply, and a replica stiff against the first stage's pull, are the next step. EN wake has a fault of the same family: with VDDA already up, A is released from VSSA through the slow chain, BD reads the core as alive, and DONE can rise before the core runs (enwake at tt, VREF 1.346 V at 2.5 us in the first wake, from a probe of the run, not a bench figure).
+At ff_hot VREF peaks at 1.3504 V (attempt 8), against 1.2528 V with the narrow tie and the 1 pF filters. The floor current that follows VDDA is the cause at both ends: it is below the working current at ss_cold, where a soft tie lets the first stage pull G2 away, and above it at ff_hot, where a stiff tie holds MP_OUT high. At ss_cold VALID waits for DONE, which rises about 2.3 us after VBG passes the core-alive trip, and the DONE filter cannot be shortened further without releasing the floor on the tail of the 5 us ramp at tt. A floor current that does not depend on the supply is the next step for both, for example a sink set by a threshold over a resistor and released at DONE like the present one.
