@@ -31,6 +31,19 @@ The attempts are listed in the table below, each run in the enwake bench on the 
 
 In attempt 1 the wake_by_enable_vref row held at tt, ss_cold and ff_hot for EN low 2 us and 20 us, and the code matched the wake bench at tt and ss_cold (31). At ff_hot it read 31 against 30. The 3 MOhm timer of attempt 3 ended the boost before IDAC reached its target at ss_cold, so the design keeps attempt 4. At ff_hot it reads code 31 (1.1998 V) where the wake bench on the same netlist reads 32 (1.1977 V).
 
+## Results
+
+The enwake bench on the schematic, on commit 381c3d8, gives the figures below for the second wake. The wake bench on the same commit reads code 31 at tt and ss_cold and 32 at ff_hot.
+
+| Corner | EN low | VREF | Code | IDAC error at CAL | wake_us |
+|--------|--------|------|------|-------------------|---------|
+| tt | 2 us | 1.2028 V | 31 | -2.26 mV | 11.67 |
+| tt | 20 us | 1.2028 V | 31 | -0.81 mV | 12.50 |
+| ss_cold | 2 us | 1.2012 V | 31 | -0.15 mV | 12.95 |
+| ss_cold | 20 us | 1.2012 V | 31 | +0.15 mV | 15.54 |
+| ff_hot | 2 us | 1.1998 V | 31 | -8.65 mV | 14.90 |
+| ff_hot | 20 us | 1.1998 V | 31 | -5.92 mV | 15.35 |
+
 ## Open
 
 At ff_hot IDAC is still several mV below its final value when CAL rises. The DAC diode there works at a Vsg near 0.21 V, deep in weak inversion, and with about 14 pF on IDAC it recovers from below with a time constant near 2 us. Every boost that reaches the target in time at ss_cold pulls IDAC 200 mV or more below it at ff_hot. A boost that stops when the diode current reaches a fraction of its working value, sensed by a DAC-unit copy on IDAC, would remove the dip. A shorter timer helps ff_hot only a little and leaves IDAC tens of mV high at ss_cold (attempt 3). The row holds at every corner, but at ff_hot the search still runs on a reference that is settling by several mV.
