@@ -57,7 +57,7 @@ crossings: check-tools cosim
 
 wake-noisy-1g: check-tools cosim
 	@mkdir -p build/signoff
-	signoff sim -j 2 --out $(WAKE_1G_OUT) $(WAKE_1G) wake_noisy --at fin=1e9 \
+	signoff sim -j 3 --out $(WAKE_1G_OUT) $(WAKE_1G) wake_noisy --at fin=1e9 \
 		--corner $(WAKE_1G_CORNERS) > $(WAKE_1G_OUT).log 2>&1; \
 	status=$$?; cat $(WAKE_1G_OUT).log; \
 	$(PYTHON) sweeps/collect_runs.py $(WAKE_1G_OUT) $(WAKE_1G_OUT).log $(WAKE_1G_DOC) \
