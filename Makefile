@@ -57,6 +57,7 @@ crossings: check-tools cosim
 
 wake-noisy-1g: check-tools cosim
 	@mkdir -p build/signoff
+	commit=$$(git describe --always --dirty); \
 	signoff sim -j 3 --out $(WAKE_1G_OUT) $(WAKE_1G) wake_noisy --at fin=1e9 \
 		--corner $(WAKE_1G_CORNERS) > $(WAKE_1G_OUT).log 2>&1; \
 	status=$$?; cat $(WAKE_1G_OUT).log; \
@@ -64,7 +65,7 @@ wake-noisy-1g: check-tools cosim
 		--bench wake_noisy --corners $(WAKE_1G_CORNERS) \
 		--figures vref_v,trim_code,vref_quiet_v,trim_code_quiet,shift_pct \
 		--title "Calibrated wake under 1 GHz supply injection" \
-		--command "make wake-noisy-1g" --commit "$$(git describe --always --dirty)" || exit 1; \
+		--command "make wake-noisy-1g" --commit "$$commit" || exit 1; \
 	exit $$status
 
 # ------------------------------------------------------------ tests
