@@ -49,13 +49,13 @@ WAKE_1G_CORNERS := tt,ss_cold,ff_hot
 WAKE_1G_OUT     := build/signoff/hantrim_wake_1g
 WAKE_1G_DOC     := doc/wake_noisy_1g.md
 
-crossings: check-tools cosim
+crossings: check-tools cosim layout
 	@mkdir -p build/signoff
 	signoff sim -j 2 --out $(CROSSINGS_OUT) $(CROSSINGS) $(CROSSING_BENCHES) \
 		--corner $(CROSSING_CORNERS) > $(CROSSINGS_OUT).log 2>&1; \
 	status=$$?; cat $(CROSSINGS_OUT).log; exit $$status
 
-wake-noisy-1g: check-tools cosim
+wake-noisy-1g: check-tools cosim layout
 	@mkdir -p build/signoff
 	commit=$$(git describe --always --dirty); \
 	signoff sim -j 3 --out $(WAKE_1G_OUT) $(WAKE_1G) wake_noisy --at fin=1e9 \

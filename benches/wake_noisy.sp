@@ -14,11 +14,17 @@ Hantrim wake with supply injection throughout
 .include include/wake_body.spi
 
 .tran {min(tmax, 0.04/fin)} {tramp + 40u} 0 {min(tmax, 0.04/fin)} uic
+.csparam tstop = {tramp + 40u}
 
 .control
 save vref t0 t1 t2 t3 t4 t5
 run
 let tend = time[length(time)-1]
+set complete = 1
+if tend lt (tstop - 1n)
+  echo "wake_noisy: the noisy run stopped at $&tend s"
+  set complete = 0
+end
 let tfinal = tend - 5u
 meas tran vref_v avg v(vref) from=$&tfinal to=$&tend
 let code = (v(t0) gt 0.9) + 2*(v(t1) gt 0.9) + 4*(v(t2) gt 0.9) + 8*(v(t3) gt 0.9) + 16*(v(t4) gt 0.9) + 32*(v(t5) gt 0.9)
@@ -31,11 +37,18 @@ alterparam fin=1e5
 reset
 run
 let tend = time[length(time)-1]
+if tend lt (tstop - 1n)
+  echo "wake_noisy: the quiet run stopped at $&tend s"
+  set complete = 0
+end
 let tfinal = tend - 5u
 meas tran vref_quiet_v avg v(vref) from=$&tfinal to=$&tend
 let code_quiet = (v(t0) gt 0.9) + 2*(v(t1) gt 0.9) + 4*(v(t2) gt 0.9) + 8*(v(t3) gt 0.9) + 16*(v(t4) gt 0.9) + 32*(v(t5) gt 0.9)
 meas tran trim_code_quiet find code_quiet at=$&tfinal
-let shift_pct = 100*abs($vref_noisy - vref_quiet_v)/vref_quiet_v
-echo "shift_pct = $&shift_pct"
+* a run cut short prints no figure
+if $complete eq 1
+  let shift_pct = 100*abs($vref_noisy - vref_quiet_v)/vref_quiet_v
+  echo "shift_pct = $&shift_pct"
+end
 .endc
 .end

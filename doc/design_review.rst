@@ -8,7 +8,7 @@ Hantrim design review
 1. Findings on the architecture plan
 ------------------------------------
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. The table below holds each finding, its severity, the fix and the run that covers it. Every run named is a bench of signoff/hantrim.toml on the schematic, made by `signoff run` at the corners of its row.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. The table below holds each finding, its severity, the fix and the run that covers it. Every run named is a bench of signoff/hantrim.toml, made by `signoff run` at the corners of its row.
 
 .. list-table::
    :header-rows: 1
@@ -23,12 +23,12 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - No resistor ratio puts the core top at both 1.200 V and its zero-TC point.
      - blocks function or tc
      - VBG is regulated near its zero-TC point (about 1.235 V) and VREF is a divider of the same res_high_po units (245/252).
-     - wake at tt (function_tt, function); tc bench not built yet
+     - wake (function_tt, function), tc (every corner)
    * - 2
      - Offset gain is 28, so the trim step and range did not close, and a PTAT DAC step grows with temperature.
      - risks tc
      - Pair and mirror 400 um2 a side, step near 0.08 mV and range above 2.5 mV. The flat-step reference (VBG across res_high_po) is not in this cut, see doc/failures/bias-dac-reference-collapse.md.
-     - offset (codes 0, 32, 63), trim at tt; tc bench not built yet
+     - offset (codes 0, 32, 63), trim at tt, tc (every corner)
    * - 3
      - pfet_01v8 has no headroom at ss_cold.
      - blocks ss_cold
@@ -114,3 +114,68 @@ A second reading of the plan raised five cases. The table gives what each one sh
 -------------------------------
 
 The plan asks for a trim step of at most 0.08 mV and a range of at least +/- 2.5 mV with six bits. Sixty-three steps give +/- 2.5 mV only for a step between 0.0794 and 0.080 mV, a window of under 1 %. The step moves by more than that over process and temperature, so the project rows trim_step and trim_range cannot both hold at every corner (offset bench: 71, 79 and 93 uV at ss_cold, tt and ff_hot). A seventh bit, or a smaller offset budget, is needed, and both rows stay open until then.
+
+4. Findings on the first build
+------------------------------
+
+The first build (every analog block as transistors at the three corners, schematic) was reviewed from its netlists and waveforms, and the plan for the drawn core had one more review pass. The table holds findings 11 to 20 with the run that covers each one. Unless a row says otherwise, the run is a bench of signoff/hantrim.toml, made by ``signoff run`` at the corners of its row with hantrim_pnp, hantrim_res and hantrim_pair extracted from their layouts and the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - 11
+     - The G2 pull-down held MP_OUT at full drive until the filtered DONE, so VREF peaked at 1.528 V at tt during the 5 us wake.
+     - risks every block fed from VREF
+     - STARTUP_FIX
+     - STARTUP_COVER
+   * - 12
+     - The DAC unit was a copy of the tail, so the input-referred step was PTAT (72 to 93 uV).
+     - risks tc and trim_step
+     - IDAC_FIX
+     - trim_step (offset), IDAC_COVER
+   * - 13
+     - Six bits leave the step a window of 79.4 to 80 uV for both trim rows.
+     - fault of the budget
+     - Both rows stay. The trim bench prints the calibrated code, and trim_coverage holds every one of the 30 mismatch samples between codes 1 and 62. trim_range stays printed as unmet (Section 3).
+     - trim_coverage (trim, 30 samples at tt), trim_range and trim_step (offset)
+   * - 14
+     - EN releases the FSM's flops asynchronously.
+     - risks a wake by EN
+     - Not built yet. The reset synchroniser and its timing come with the logic flow.
+     - listed in signoff/pending (fsm_reset, flow rows)
+   * - 15
+     - VREF is a divider tap of about 20 kOhm.
+     - datasheet fault
+     - Not built yet. The datasheet will give the output impedance and the largest DC load. No bench loads VREF with more than 10 pF.
+     - listed in signoff/pending (datasheet)
+   * - 16
+     - The calibrated wake under 1 GHz injection had never run.
+     - risks wake_under_injection
+     - ``make wake-noisy-1g`` runs it at the three corners outside CI and writes doc/wake_noisy_1g.md, failures included.
+     - make wake-noisy-1g (doc/wake_noisy_1g.md)
+   * - 17
+     - The cmp bench stood an ideal current source and switch in for the first stage, and the detect bench an amplifier for the core.
+     - risks false passes
+     - The cmp bench builds the macro from its leaves and places the offset at the pair through the INN-side VCM feed (hantrim_opamp has separate VCMP and VCMN ports, joined in hantrim_core). The detect bench runs on hantrim_core. The real first stage showed two faults that the stand-ins hid: the comparator's sinks kicked the op-amp's tail through VBN (doc/failures/cmp-bias-kick.md, fixed), and the first stage pushes ripple charge into G1 at ss_cold (doc/failures/cmp-ripple-first-stage-charge.md, pending).
+     - cmp_plus_1lsb, cmp_minus_1lsb and the ripple rows (cmp), supok_threshold and detector_refire (detect)
+   * - 18
+     - A current-limited pull-down sets how fast G2 falls, not how far.
+     - risks the fix of 11
+     - G2 is bounded by voltage, see 11.
+     - STARTUP_COVER
+   * - 19
+     - The tc budget had little left with the measured step.
+     - risks tc
+     - The tc bench calibrates at ten temperatures from -20 C to 110 C through the transistor comparator path with the FSM's own timing.
+     - tc and tc_stretch (tc, every corner)
+   * - 20
+     - CI time nears its aim.
+     - minor
+     - No row left CI. The wall time of the whole CI run is given in README.md.
+     - the CI run

@@ -117,17 +117,25 @@ Rows of the specification that are not met or not built yet are listed in signof
 
 ## 3. Running it
 
-The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45 with its vlnggen script, Verilator, Yosys, Python 3 with NumPy and Matplotlib (give another interpreter with `PYTHON=`), and the sign-off command `signoff`. signoff is the project's sign-off: only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. Each make target below stops with a clear message and a non-zero exit when `PDK_ROOT`, ngspice, Verilator or signoff is missing.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45 with its vlnggen script, Verilator, Yosys, Magic, Python 3 with NumPy and Matplotlib (give another interpreter with `PYTHON=`), and the sign-off command `signoff`, which also runs KLayout and Netgen for the drawn leaves. signoff is the project's sign-off: only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. Each make target below stops with a clear message and a non-zero exit when `PDK_ROOT`, ngspice, Verilator, Magic or signoff is missing.
 
 The wake simulation at typical, with the FSM in the loop, prints VREF (`vref_v`), the wake time (`wake_us`) and the supply current with the clock stopped (`idd_ua`):
 
     make wake
 
-The tests (unit tests, RTL lint and synthesis check, and `signoff run` on each configuration in signoff/) are run with:
+The tests (unit tests, RTL lint and synthesis check, the layouts, and `signoff run` on each configuration in signoff/) are run with:
 
     make test
 
-CI runs exactly `make test` from .ci/run.
+CI runs exactly `make test` from .ci/run. The targets below are not part of CI.
+
+| Target | What it does |
+|--------|--------------|
+| `make layout` | draws hantrim_pnp, hantrim_res and hantrim_pair with Magic into build/layout/ |
+| `make layout-plots` | writes the layout pictures in doc/plots/ from those GDS files |
+| `make crossings` | runs each block's shortest bench at the crossing corners of sweeps/hantrim_crossings.toml, recorded in doc/crossings.md |
+| `make wake-noisy-1g` | runs the calibrated wake under 150 mV at 1 GHz at the three corners and writes doc/wake_noisy_1g.md |
+| `make plots` | redraws doc/plots/wake_tt.png from the last wake run at tt |
 
 ## 4. Repository
 
@@ -136,8 +144,10 @@ The folders are listed below.
 | Folder | Contents |
 |--------|----------|
 | circuits/ | one subcircuit a leaf, hantrim_core.spice above them; hantrim_res.spice is written by gen_res.py |
-| benches/ | ngspice testbenches, one a bench name of signoff/hantrim.toml |
+| layout/ | one Magic script a drawn leaf |
+| benches/ | ngspice testbenches, one a bench name of the configurations |
 | rtl/ | calibration FSM, its top and the d_cosim wrapper, with rtl.mk |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review table, failure notes and plots |
-| tests/ | unit tests of the project's scripts and make targets |
+| signoff/ | configurations (the macro and one a drawn leaf), the locked limits and the pending list |
+| sweeps/ | configurations of the runs outside CI, and the script that records the 1 GHz wake |
+| doc/ | design review table, layout notes, crossing results, failure notes and plots |
+| tests/ | unit tests of the project's scripts and make targets, their cases and the planted faults |
