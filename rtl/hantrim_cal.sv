@@ -16,7 +16,7 @@ module hantrim_cal (
   // ------------------------------------------------------------ constants
 
   localparam logic [5:0] MID_CODE     = 6'b100000;
-  localparam logic [3:0] SETTLE_LAST  = 4'd15;
+  localparam logic [3:0] SETTLE_LAST  = 4'd7;
   localparam logic [3:0] PREP_LAST    = 4'd3;
   localparam logic [6:0] HOLD_LAST    = 7'd71;
   localparam logic [2:0] BIT_MSB      = 3'd5;
