@@ -38,7 +38,8 @@ Rb5 t5_s t5 1k
 * FSM controls, 125 ns clock
 * ============================================================================
 
-* CAL rises 16 clocks before the first bit, as in the FSM
+* CAL rises 2 us before the first bit, longer than the FSM's four clocks, so
+* every case starts from a settled first stage
 Vcal cal_s 0 pulse(0 {vddd} 100n 1n 1n 3499n 100u)
 Rcal cal_s cal 1k
 

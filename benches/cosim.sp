@@ -156,8 +156,9 @@ let win = (time gt 5.5u) * (time lt 6u)
 let ok = ok * (vecmax(v(cal) * win) lt h) * (vecmax(v(rst_cmp) * win) lt h)
 let ok = ok * (vecmin(v(code) + 100 * (1 - win)) eq 32) * (vecmax(v(code) * win) eq 32)
 
-* no VALID from the interrupted search
-let win = (time gt 5u) * (time lt 20u)
+* no VALID from the interrupted search, which would have come near 14 us;
+* the restarted search asserts VALID near 20 us
+let win = (time gt 5u) * (time lt 19u)
 let ok = ok * (vecmax(v(valid) * win) lt h)
 
 * search restarted and locked

@@ -4,7 +4,7 @@
 
 The calibration logic trims the op-amp offset with a 6-bit successive-approximation search and then releases the loop. It runs from the 8 MHz clock on the logic supply. `hantrim_logic` combines DONE and SUPOK into READY through a two-flop synchroniser, because both come from the analog domain with no relation to CLK, and instantiates the sequencer `hantrim_cal`. EN low resets every flop asynchronously.
 
-Once READY is seen high, the FSM waits 16 clocks with CAL low, so the closed loop settles and the hold capacitor on G2 captures its working point. CAL and RST_CMP then rise for four clocks while the inputs move to VCM and the comparator is reset. Each bit then takes four clocks, MSB first. The first clock puts the trial code on TRIM with RST_CMP high, the next two integrate, and CMP is sampled on the fourth clock edge of the bit. CMP high means that the trial code is too high, so the bit under test is cleared, and CMP low keeps it. After the sixth bit RST_CMP is high for one more clock with the final code, so the first stage is brought to the level of G2 before CAL falls. VALID rises 72 clocks after CAL falls, which gives the reference time to settle. The outputs are held when the clock is stopped.
+Once READY is seen high, the FSM waits 8 clocks with CAL low, so the closed loop settles and the hold capacitor on G2 captures its working point. CAL and RST_CMP then rise for four clocks while the inputs move to VCM and the comparator is reset. Each bit then takes four clocks, MSB first. The first clock puts the trial code on TRIM with RST_CMP high, the next two integrate, and CMP is sampled on the fourth clock edge of the bit. CMP high means that the trial code is too high, so the bit under test is cleared, and CMP low keeps it. After the sixth bit RST_CMP is high for one more clock with the final code, so the first stage is brought to the level of G2 before CAL falls. VALID rises 72 clocks after CAL falls, which gives the reference time to settle. The outputs are held when the clock is stopped.
 
 If READY falls before VALID, the search is abandoned and TRIM returns to mid code. If READY falls after VALID, VALID drops. In both cases a new search starts when READY returns.
 

@@ -75,3 +75,7 @@ The EN wake had its own fault in the same block. In power-down A was held at VSS
 ## Open
 
 At ff_hot VREF peaks at 1.3504 V (attempt 8), against 1.2528 V with the narrow tie and the 1 pF filters. The floor current that follows VDDA is the cause at both ends: it is below the working current at ss_cold, where a soft tie lets the first stage pull G2 away, and above it at ff_hot, where a stiff tie holds MP_OUT high. At ss_cold VALID waits for DONE, which rises about 2.3 us after VBG passes the core-alive trip, and the DONE filter cannot be shortened further without releasing the floor on the tail of the 5 us ramp at tt. A floor current that does not depend on the supply is the next step for both, for example a sink set by a threshold over a resistor and released at DONE like the present one.
+
+## Settle after READY
+
+The FSM waited 16 clocks after READY with the loop closed, so the hold capacitor would capture G2 at its working point after the overshoot of the first build. With the floor, VBG approaches its final value from below before DONE, and 8 clocks are enough. The wait is now 8 clocks (SETTLE_LAST in rtl/hantrim_cal.sv), which brings VALID 1 us earlier. The wake bench on the schematic then gave VALID at 21.35, 24.60 and 19.10 us at tt, ss_cold and ff_hot, VREF within 0.21 mV of its final value when VALID rose, codes 32, 31 and 31, and the EN wake at ss_cold 1.2012 V at code 31 for both EN-low times (`signoff sim`, commit after c51a2c9 with this change).
