@@ -27,7 +27,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - 2
      - Offset gain is 28, so the trim step and range did not close, and a PTAT DAC step grows with temperature.
      - risks tc
-     - Pair and mirror 400 um2 a side, step near 0.08 mV and range above 2.5 mV. The flat-step reference (VBG across res_high_po) is not in this cut, see doc/failures/bias-dac-reference-collapse.md.
+     - Pair and mirror 400 um2 a side, and a DAC reference of VBG across res_high_po through a current conveyor, so the step is flat over temperature (see finding 12 in Section 4).
      - offset (codes 0, 32, 63), trim at tt, tc (every corner)
    * - 3
      - pfet_01v8 has no headroom at ss_cold.
@@ -113,7 +113,7 @@ A second reading of the plan raised five cases. The table gives what each one sh
 3. Bounds that cannot both hold
 -------------------------------
 
-The plan asks for a trim step of at most 0.08 mV and a range of at least +/- 2.5 mV with six bits. Sixty-three steps give +/- 2.5 mV only for a step between 0.0794 and 0.080 mV, a window of under 1 %. The step moves by more than that over process and temperature, so the project rows trim_step and trim_range cannot both hold at every corner (offset bench: 71, 79 and 93 uV at ss_cold, tt and ff_hot). A seventh bit, or a smaller offset budget, is needed, and both rows stay open until then.
+The plan asks for a trim step of at most 0.08 mV and a range of at least +/- 2.5 mV with six bits. Sixty-three steps give +/- 2.5 mV only for a step between 0.0794 and 0.080 mV, a window of under 1 %. With the flat-step reference the step no longer moves with temperature, but it still spreads 5 % over process (74.1 uV at ss_cold to 78.0 uV at ff_hot, offset bench, schematic), because the pair's transconductance over its current changes with the corner. trim_step holds everywhere, and trim_range stays unmet at 4.67 to 4.91 mV with three recorded attempts as its out_of_reach list. A seventh bit, or a smaller offset budget, would close it.
 
 4. Findings on the first build
 ------------------------------
@@ -132,17 +132,17 @@ The first build (every analog block as transistors at the three corners, schemat
    * - 11
      - The G2 pull-down held MP_OUT at full drive until the filtered DONE, so VREF peaked at 1.528 V at tt during the 5 us wake.
      - risks every block fed from VREF
-     - STARTUP_FIX
-     - STARTUP_COVER
+     - The pull-down became a floor: while the start-up is active, G2 is tied to a diode of two MP_OUT replica units fed through a res_high_po sink, so MP_OUT runs near its working current. Released at the unfiltered core-alive sense, the floor still let VREF peak at 1.268 V at tt, because the first stage then pulls G2 below its working point, so the floor is held until DONE and cut after it (doc/failures/startup-clamp-release.md). The FSM now settles for 8 clocks after READY instead of 16, which keeps VALID inside 25 us at ss_cold. The peak holds at tt and ss_cold and misses at ff_hot, where the floor current, which follows VDDA, is above the working current (pending).
+     - wake_peak (wake), wake_slow_peak (wake_slow), with startup, wake_time, valid_time, wake_by_enable and detector_refire
    * - 12
      - The DAC unit was a copy of the tail, so the input-referred step was PTAT (72 to 93 uV).
      - risks tc and trim_step
-     - IDAC_FIX
-     - trim_step (offset), IDAC_COVER
+     - A current conveyor holds VBG across 1.05 MOhm of res_high_po, and its output is a copy of the side of a pair whose tail is one VBN unit, so the DAC can never outgrow the op-amp's tail. The step is 74 to 78 uV at every corner and both temperature ends. After EN, a bounded boost pulls IDAC to its working level before the search (doc/failures/bias-idac-settling.md), and wake_by_enable_vref holds the calibrated VREF of that wake.
+     - trim_step and trim_step_temperature (offset at -20 C, 27 C and 110 C), wake_by_enable_vref (enwake), tc
    * - 13
      - Six bits leave the step a window of 79.4 to 80 uV for both trim rows.
      - fault of the budget
-     - Both rows stay. The trim bench prints the calibrated code, and trim_coverage holds every one of the 30 mismatch samples between codes 1 and 62. trim_range stays printed as unmet (Section 3).
+     - Both rows stay. The trim bench prints the calibrated code, and trim_coverage holds every one of the 30 mismatch samples between codes 1 and 62. trim_range stays printed as unmet with three recorded attempts (Section 3, doc/failures/trim-range-window.md).
      - trim_coverage (trim, 30 samples at tt), trim_range and trim_step (offset)
    * - 14
      - EN releases the FSM's flops asynchronously.
@@ -168,7 +168,7 @@ The first build (every analog block as transistors at the three corners, schemat
      - A current-limited pull-down sets how fast G2 falls, not how far.
      - risks the fix of 11
      - G2 is bounded by voltage, see 11.
-     - STARTUP_COVER
+     - wake_peak (wake), wake_slow_peak (wake_slow), with startup, wake_time, valid_time, wake_by_enable and detector_refire
    * - 19
      - The tc budget had little left with the measured step.
      - risks tc
