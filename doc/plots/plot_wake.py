@@ -61,6 +61,6 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveforms", type=pathlib.Path)
     parser.add_argument("output", type=pathlib.Path)
-    parser.add_argument("--title", default="Hantrim wake, schematic, tt")
+    parser.add_argument("--title", default="Hantrim wake, tt, core leaves extracted")
     arguments = parser.parse_args()
     plot(*load(arguments.waveforms), arguments.title, arguments.output)
