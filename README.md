@@ -99,7 +99,7 @@ The three drawn leaves each have a configuration of kind analog, run in the same
 
 The two misses come from the kit's per-unit mismatch, which extraction does not change (doc/failures/pnp-ratio-mismatch.md, doc/failures/res-branch-mismatch.md). They would need more units a side.
 
-Two records run outside CI. The calibrated wake under 150 mV at 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) shifted VREF by 0.028 %, 0.0025 % and 0.033 % at tt, ss_cold and ff_hot against a quiet wake, with the leaves extracted and Gear integration, on commit ace5e3c. That commit predates the start-up floor and the flat-step DAC reference, and the run has not been repeated on 3f83ddc. The crossing runs (`make crossings`) are recorded in doc/crossings.md.
+Two records run outside CI. The calibrated wake under 150 mV at 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) shifted VREF by 0.028 %, 0.0025 % and 0.033 % at tt, ss_cold and ff_hot against a quiet wake, with the leaves extracted and Gear integration, on commit ace5e3c. That commit predates the start-up floor and the flat-step DAC reference, and the run has not been repeated on 3f83ddc. The crossing runs (`make crossings` on commit 7edd16f, whose circuits are those of 3f83ddc, leaves extracted) are recorded in doc/crossings.md. Function, wake time, VALID, power-down, psrr, stability, start-up, balance, trim step and the quiet comparator rows hold at every crossing. The peak of VREF during the 5 us wake misses 1.26 V at every crossing (up to 1.461 V at ss_hot_low), SUPOK rises at 1.350 V at ff_rc_high, and trim_range and the comparator's -1 step under ripple miss as at the corners of CI. Each miss is listed in signoff/pending.
 
 The wake transient at tt is shown below (wake bench, leaves extracted, from the CI run above, drawn by doc/plots/plot_wake.py). It shows the start-up, where VREF peaks at 1.251 V at 6.9 us with VDDA already at 1.8 V and settles from there, the six decisions and the settling after CAL falls.
 
