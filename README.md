@@ -87,7 +87,7 @@ The project's own rows are checks taken from the design review. Their figures fr
 | cmp_plus_1lsb_ripple | cmp.cmp_p1_noisy | 1 | 1 | 0 (open) | 1 |
 | cmp_minus_1lsb_ripple | cmp.cmp_m1_noisy | 0 | 1 (open) | 1 (open) | 1 (open) |
 
-The calibrated code of the 30 mismatch samples of the trim bench at tt has a mean of 32.5 and a sigma of 7.3 codes. The cmp bench drives the comparator through the real first stage with the offset placed at the pair. Its quiet threshold is -0.47, -0.66 and -0.97 step at tt, ss_cold and ff_hot. Under 150 mV at 10 MHz it misreads a step at some ripple phases, from ripple charge that the first stage puts on G1 (doc/failures/cmp-ripple-first-stage-charge.md). In the calibrated wake under the same ripple this costs at most one code. The wake_peak miss at ff_hot comes from the start-up floor current, which follows VDDA (doc/failures/startup-clamp-release.md). trim_range is out of reach with six bits, as doc/design_review.rst Section 3 explains, and its three attempts are in doc/failures/trim-range-window.md. The planted fault miller_switch_phase was caught by the stability row.
+The calibrated code of the 30 mismatch samples of the trim bench at tt has a mean of 32.5 and a sigma of 7.3 codes. The cmp bench drives the comparator through the real first stage with the offset placed at the pair. Its quiet threshold is -0.47, -0.66 and -0.97 step at tt, ss_cold and ff_hot. Under 150 mV at 10 MHz it misreads a step at some ripple phases, from ripple charge that the first stage puts on G1 (doc/failures/cmp-ripple-first-stage-charge.md). In the calibrated wake under the same ripple this costs at most one code. The wake_peak miss at ff_hot comes from the start-up floor current, which follows VDDA (doc/failures/startup-clamp-release.md). At 110 C VREF also droops by up to 150 mV while CAL holds G2 (1.069 V at ff_hot in a wake bench run on 49dde4e), so the search runs away from the working point although the calibrated VREF still meets its rows (doc/failures/cal-hold-droop-hot.md, pending). trim_range is out of reach with six bits, as doc/design_review.rst Section 3 explains, and its three attempts are in doc/failures/trim-range-window.md. The planted fault miller_switch_phase was caught by the stability row.
 
 The three drawn leaves each have a configuration of kind analog, run in the same CI run. Each is clean in the KLayout deck and in Magic's full rules and matches its schematic in LVS. Their rows are given below.
 

@@ -78,4 +78,4 @@ At ff_hot VREF peaks at 1.3504 V (attempt 8), against 1.2528 V with the narrow t
 
 ## Settle after READY
 
-The FSM waited 16 clocks after READY with the loop closed, so the hold capacitor would capture G2 at its working point after the overshoot of the first build. With the floor, VBG approaches its final value from below before DONE, and 8 clocks are enough. The wait is now 8 clocks (SETTLE_LAST in rtl/hantrim_cal.sv), which brings VALID 1 us earlier. The wake bench on the schematic then gave VALID at 21.35, 24.60 and 19.10 us at tt, ss_cold and ff_hot, VREF within 0.21 mV of its final value when VALID rose, codes 32, 31 and 31, and the EN wake at ss_cold 1.2012 V at code 31 for both EN-low times (`signoff sim`, commit after c51a2c9 with this change).
+The FSM waited 16 clocks after READY with the loop closed, so the hold capacitor would capture G2 at its working point after the overshoot of the first build. The wait is now 8 clocks (SETTLE_LAST in rtl/hantrim_cal.sv), which brings VALID 1 us earlier. The wake bench on the schematic then gave VALID at 21.35, 24.60 and 19.10 us at tt, ss_cold and ff_hot, VREF within 0.21 mV of its final value when VALID rose, codes 32, 31 and 31, and the EN wake at ss_cold 1.2012 V at code 31 for both EN-low times (`signoff sim`, commit after c51a2c9 with this change). The shorter wait does not leave the loop settled everywhere when CAL rises: at ff_hot VREF is still 17 mV below its final value then, and at ss_hot_low it is still 127 mV above it (doc/failures/cal-hold-droop-hot.md).
