@@ -35,7 +35,7 @@ The pins of the macro are listed below.
 
 ## 2. Results
 
-All figures in this section come from one run, `.ci/run` (which calls `make test`) on a fresh clone of commit 3f83ddc with an empty HOME, unless a paragraph names another run. They are read from build/signoff/hantrim/spec/values.csv and the run logs of that run. In every bench hantrim_pnp, hantrim_res and hantrim_pair are extracted from their layouts, while hantrim_opamp, hantrim_bias, hantrim_startup and hantrim_cmp are simulated from their schematics, so the column "Netlist" reads "leaves extracted". signoff prints these figures as schematic, because the macro as a whole is not drawn yet. The FSM runs in d_cosim where a bench needs it. The whole CI run took 49 min 27 s of wall time on 8 cores, one ngspice thread a run. The documents were updated after that run and no circuit, bench or configuration changed.
+All figures in this section come from one run, `.ci/run` (which calls `make test`) on a fresh clone of commit 3f83ddc with an empty HOME, unless a paragraph names another run. They are read from build/signoff/hantrim/spec/values.csv and the run logs of that run. In every bench hantrim_pnp, hantrim_res and hantrim_pair are extracted from their layouts, while hantrim_opamp, hantrim_bias, hantrim_startup and hantrim_cmp are simulated from their schematics, so the column "Netlist" reads "leaves extracted". signoff prints these figures as schematic, because the macro as a whole is not drawn yet. The FSM runs in d_cosim where a bench needs it. The whole CI run took 49 min 27 s of wall time on 8 cores, one ngspice thread a run. After that run only documents, the reasons in signoff/pending and the default title of the wake plot changed; no circuit, bench or configuration did.
 
 The table below gives the specification's rows.
 
