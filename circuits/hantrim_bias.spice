@@ -73,7 +73,7 @@ XMC2 VCS VCS VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.
 XDC  VBC ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum clamp, off in normal operation
 
 * ------------------------------------------------------------ VCM
-* A bias unit through an Rb copy into one pnp unit tracks the taps'
+* A bias unit through an Rb copy into a copy of Q1 tracks the taps'
 * common mode. The leg runs at a third of the core current, so the
 * resistor is about 3.5 times Rb to make up the lower VEB.
 XPV  VCM G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MP_OUT unit copy, about 0.9 uA
@@ -81,7 +81,10 @@ XRV1 VCM VV1 VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm each
 XRV2 VV1 VV2 VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm each
 XRV3 VV2 VV3 VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm each
 XRV4 VV3 VE  VSSA sky130_fd_pr__res_high_po w=1 l=130  $ trims VCM onto the tap common mode
-XQV  VSSA VSSA VE sky130_fd_pr__pnp_05v5_W3p40L3p40  $ one core unit
+XQVa VSSA VSSA VE sky130_fd_pr__pnp_05v5_W3p40L3p40  $ four units, the density of Q1
+XQVb VSSA VSSA VE sky130_fd_pr__pnp_05v5_W3p40L3p40  $ as above
+XQVc VSSA VSSA VE sky130_fd_pr__pnp_05v5_W3p40L3p40  $ as above
+XQVd VSSA VSSA VE sky130_fd_pr__pnp_05v5_W3p40L3p40  $ as above
 
 * ------------------------------------------------------------ DAC reference
 * A current conveyor holds RT at VBG, so RT sinks VBG/Rdac and the trim

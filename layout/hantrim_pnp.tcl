@@ -1,10 +1,11 @@
 # ---------------------------------------------------------------------------
-# hantrim_pnp.tcl  Core pnp array, 5x5 with dummy and padding rim
+# hantrim_pnp.tcl  Core pnp array, 10x10 with padding and dummy rims
 # ---------------------------------------------------------------------------
-# Matching: Q1 sits in the centre and the eight Q2 units ring it, so both
-# share one centroid. The rim holds eight padding units on E1 (corners and
-# edge centres) and eight dummies, so every active unit has neighbours on
-# all four sides. E1 and E2 leave by mirrored metal2 trunks of equal length.
+# Matching: Q1 is four units in the centre and the 32 Q2 units ring it in a
+# 6x6 block, so both share one centroid. The next rim holds 28 padding units
+# on E1 and the outer rim four more at its corners among 32 dummies, so
+# every active unit has neighbours on all four sides. E1 and E2 leave by
+# mirrored metal2 trunks of equal length.
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -24,13 +25,18 @@ proc pin {name layer x1 y1 x2 y2} {
 # leaves the base wells exactly the 1.27 um nwell spacing apart.
 load hantrim_pnp
 set pitch 6.44
-set size  5
+set size  10
 set plan {
-    {P D P D P}
-    {D 2 2 2 D}
-    {P 2 1 2 P}
-    {D 2 2 2 D}
-    {P D P D P}
+    {P D D D D D D D D P}
+    {D P P P P P P P P D}
+    {D P 2 2 2 2 2 2 P D}
+    {D P 2 2 2 2 2 2 P D}
+    {D P 2 2 1 1 2 2 P D}
+    {D P 2 2 1 1 2 2 P D}
+    {D P 2 2 2 2 2 2 P D}
+    {D P 2 2 2 2 2 2 P D}
+    {D P P P P P P P P D}
+    {P D D D D D D D D P}
 }
 set width [expr {($size - 1) * $pitch + 6.7}]
 
@@ -77,19 +83,28 @@ set top        [expr {$width + 0.5}]
 set e1_trunk   [list [expr {-$trunk_gap - $trunk_width}] [expr {-$trunk_gap}]]
 set e2_trunk   [list [expr {$width + $trunk_gap}] [expr {$width + $trunk_gap + $trunk_width}]]
 
-foreach row {0 2 4} {
-    lassign $track_e1 low high
+# Each row's E1 track runs from the E1 trunk to its last E1 unit, and its
+# E2 track from its first Q2 unit to the E2 trunk.
+for {set row 0} {$row < $size} {incr row} {
+    set units [lindex $plan $row]
     set y [expr {$row * $pitch}]
-    rect metal2 [lindex $e1_trunk 0] [expr {$y + $low}] [expr {4 * $pitch + 3.35 + 1.3}] [expr {$y + $high}]
-}
-foreach row {1 2 3} {
-    lassign $track_e2 low high
-    set y [expr {$row * $pitch}]
-    rect metal2 [expr {$pitch + 3.35 - 1.3}] [expr {$y + $low}] [lindex $e2_trunk 1] [expr {$y + $high}]
+    set last_e1 -1
+    set first_e2 -1
+    for {set column 0} {$column < $size} {incr column} {
+        set unit [lindex $units $column]
+        if {$unit eq "1" || $unit eq "P"} { set last_e1 $column }
+        if {$unit eq "2" && $first_e2 < 0} { set first_e2 $column }
+    }
+    if {$last_e1 >= 0} {
+        lassign $track_e1 low high
+        rect metal2 [lindex $e1_trunk 0] [expr {$y + $low}] [expr {$last_e1 * $pitch + 3.35 + 1.3}] [expr {$y + $high}]
+    }
+    if {$first_e2 >= 0} {
+        lassign $track_e2 low high
+        rect metal2 [expr {$first_e2 * $pitch + 3.35 - 1.3}] [expr {$y + $low}] [lindex $e2_trunk 1] [expr {$y + $high}]
+    }
 }
 
-# Both trunks span the same height, so the E2 trunk keeps an unused stub
-# at the top to mirror the E1 trunk.
 lassign $e1_trunk e1_left e1_right
 lassign $e2_trunk e2_left e2_right
 rect metal2 $e1_left $bottom $e1_right $top
