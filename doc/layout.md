@@ -7,14 +7,14 @@ The three core leaves are drawn by Magic Tcl scripts in layout/ from the kit's d
 | Leaf | Script | Devices | Size |
 |------|--------|---------|------|
 | hantrim_pair | layout/hantrim_pair.tcl | 10 nfet_01v8_lvt, W = 10 um, L = 10 um, in a row, order D ABBA BAAB D | 114.7 x 20.4 um |
-| hantrim_pnp | layout/hantrim_pnp.tcl | 25 pnp_05v5_W3p40L3p40 at a 6.44 um pitch, Q1 centre, Q2 ring, padding on E1 at the rim's corners and edge centres | 37.1 x 36.0 um |
+| hantrim_pnp | layout/hantrim_pnp.tcl | 100 pnp_05v5_W3p40L3p40 at a 6.44 um pitch, Q1 as the centre 2x2, Q2 the rest of the 6x6 block, padding on E1 in the next rim and at the outer corners | 69.3 x 68.2 um |
 | hantrim_res | layout/hantrim_res.tcl | 386 res_high_po units, W = 2.85 um, L = 25 um, in one row inside one guard ring | 1286.5 x 40.0 um |
 
 ## 2. Matching and routing
 
 The pair's gates leave upward to the INN and INP buses and its sources and drains downward to TAIL, D1 and D2, so no wire crosses a channel. The end dummies have source and drain on TAIL and the gate on their guard ring.
 
-In the pnp array, base and collector of Q1, Q2 and the dummies are strapped in li to the collector taps, which abut into one substrate tie. E1 and E2 run on metal2 tracks across the rows to two trunks of the same length on either side of the array. The E2 trunk carries an unused stub at the top that mirrors the E1 trunk.
+In the pnp array, base and collector of Q1, Q2 and the dummies are strapped in li to the collector taps, which abut into one substrate tie. Each row's E1 track runs on metal2 from the E1 trunk on the left to its last E1 unit, and its E2 track from its first Q2 unit to the E2 trunk on the right. Both trunks span the full height of the array, so they have the same length.
 
 The resistor row holds, from the left, two dummies, the divider (Rtop next to VBG, then Rbot), two dummies, the 128 core slots and two dummies. The core is interleaved by groups of four slots, with branch A (Ra1, Rb1) at the ends and branch B (Ra2, Rb2, R3) in the middle of each group. A link that spans a group takes the outer level and the other the inner, so both branches get the same wiring. The last three groups hold R3 and six dummies in the A slots. TAPP and TAPN rise on metal2 at 0.8 um either side of one axis, and each crosses the other's link once.
 
@@ -25,7 +25,7 @@ Each figure below is from `signoff run signoff/CELL.toml` on the extracted leaf,
 | Leaf | Row | Figure | Limit | Result |
 |------|-----|--------|-------|--------|
 | hantrim_pair | pair_offset_sigma | 0.289 mV | at most 0.35 mV | met |
-| hantrim_pnp | pnp_ratio_sigma | 0.144 % | at most 0.13 % | pending |
+| hantrim_pnp | pnp_ratio_sigma | 0.053 % | at most 0.13 % | met |
 | hantrim_res | divider_ratio_sigma | 0.0025 % | at most 0.1 % | met |
 | hantrim_res | rb_ratio_sigma | 0.077 % | at most 0.06 % | pending |
 

@@ -10,7 +10,7 @@ The kit draws the mismatch of Is, bf and XTI for each unit, and extraction adds 
 
 ## Attempts
 
-Each attempt keeps the ratio of 8 and the 3 uA branch current. The runs are `signoff sim signoff/hantrim_pnp.toml pnp_ratio --corner tt --samples 30`, schematic unless the row says extracted, on copies of 3f83ddc that differ only in circuits/hantrim_pnp.spice.
+Each attempt keeps the ratio of 8 and the 3 uA branch current. Attempt 1 is from the CI run of 3f83ddc. Attempts 2 and 3 are `signoff sim signoff/hantrim_pnp.toml pnp_ratio --corner tt --schematic --samples 30` on copies of e73b9b0 (whose circuits equal those of 3f83ddc) that differ only in circuits/hantrim_pnp.spice.
 
 | Attempt | Q1 units | Q2 units | Sigma | Result |
 |---------|----------|----------|-------|--------|
