@@ -1,11 +1,11 @@
 # ---------------------------------------------------------------------------
 # hantrim_res.tcl  Core and divider resistor array, one row
 # ---------------------------------------------------------------------------
-# Matching: every resistor is a string of the same res_high_po unit, and all
-# units share one row inside one guard ring (one substrate tie). The two
-# core branches are interleaved ABBA by unit, so each tap sees the same
+# Matching: every resistor is built of strings of the same res_high_po unit,
+# and all units share one row inside one guard ring (one substrate tie). The
+# two core branches are interleaved ABBA by slot, so each tap sees the same
 # neighbours and the same body capacitance. A branch's links alternate
-# between the inner and outer level, so both strings get equal wiring.
+# between the inner and outer levels, so both branches get equal wiring.
 # TAPP and TAPN leave by mirrored metal2 routes of equal length.
 
 proc rect {layer x1 y1 x2 y2} {
@@ -21,19 +21,72 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # ------------------------------------------------------------ plan
 # Row order: two dummies, the divider (rtop then rbot, running leftward from
-# VBG), two dummies, the interleaved core, two dummies.
+# VBG), two dummies, the interleaved core, two dummies. A core slot holds
+# one unit, or two side by side where it is a stage of the two parallel Rb
+# strings.
 set divider_units 252
 set rtop_units    7
-set core_slots    128
 set ra_units      25
-set branch_a      58
-set branch_b      64
-set rb_b_end      58
+set rb_stages     66
+set r3_units      6
+set branch_a      [expr {$ra_units + $rb_stages}]
+set branch_b      [expr {$ra_units + $rb_stages + $r3_units}]
+set core_slots    [expr {4 * (($branch_b + 1) / 2)}]
 
 set divider_start 2
 set divider_end   [expr {$divider_start + $divider_units - 1}]
 set core_start    [expr {$divider_end + 3}]
-set units         [expr {$core_start + $core_slots + 2}]
+
+# ------------------------------------------------------------ core slots
+# Branch A is Ra1 and Rb1 (VBG, TAPP, X), branch B is Ra2, Rb2 and R3 (VBG,
+# TAPN, Y, Z). In each group of four slots A takes the ends and B the
+# middle. Slots past the end of a branch hold dummies.
+proc slot {branch unit} {
+    set group [expr {($unit - 1) / 2}]
+    if {$branch eq "A"} {
+        return [expr {4 * $group + (($unit % 2) ? 0 : 3)}]
+    }
+    return [expr {4 * $group + (($unit % 2) ? 1 : 2)}]
+}
+
+proc slot_owner {index} {
+    global branch_a branch_b
+    set group [expr {$index / 4}]
+    switch [expr {$index % 4}] {
+        0 {set owner [list A [expr {2 * $group + 1}]]}
+        1 {set owner [list B [expr {2 * $group + 1}]]}
+        2 {set owner [list B [expr {2 * $group + 2}]]}
+        3 {set owner [list A [expr {2 * $group + 2}]]}
+    }
+    lassign $owner branch unit
+    set count [expr {$branch eq "A" ? $branch_a : $branch_b}]
+    return [expr {$unit > $count ? [list D $unit] : $owner}]
+}
+
+proc slot_width {index} {
+    global ra_units rb_stages
+    lassign [slot_owner $index] branch unit
+    if {$branch ne "D" && $unit > $ra_units && $unit <= $ra_units + $rb_stages} {
+        return 2
+    }
+    return 1
+}
+
+set position $core_start
+for {set index 0} {$index < $core_slots} {incr index} {
+    set slot_start($index) $position
+    incr position [slot_width $index]
+}
+set units [expr {$position + 2}]
+
+proc slot_units {index} {
+    global slot_start
+    set first $slot_start($index)
+    if {[slot_width $index] == 1} {
+        return [list $first]
+    }
+    return [list $first [expr {$first + 1}]]
+}
 
 # ------------------------------------------------------------ units
 # The generator spaces units 3.33 um apart. Terminal pads on metal1 span
@@ -49,8 +102,8 @@ set pad_low  {0.625 2.67}
 set pad_high {27.62 29.665}
 set ring_low  0.0
 set ring_high 30.29
-set level_top    {{31.0 31.6} {32.2 32.8}}
-set level_bottom {{-1.6 -1.0} {-2.8 -2.2}}
+set level_top    {{31.0 31.6} {31.9 32.5} {32.8 33.4} {33.7 34.3}}
+set level_bottom {{-1.6 -1.0} {-2.5 -1.9} {-3.4 -2.8} {-4.3 -3.7}}
 set pin_top    {34.0 35.0}
 set pin_bottom {-5.0 -4.0}
 
@@ -60,25 +113,26 @@ proc unit_x {position} {
 }
 
 # ------------------------------------------------------------ wiring helpers
-# A link joins two unit terminals on one side at one level.
-proc link {side level from to} {
+# A link joins unit terminals on one side at one level.
+proc link {side level positions} {
     global pad_low pad_high level_top level_bottom
     if {$side eq "top"} {
         lassign [lindex $level_top $level] low high
         set pad_edge [lindex $pad_high 1]
-        foreach position [list $from $to] {
+        foreach position $positions {
             set x [unit_x $position]
             rect metal1 [expr {$x - 0.5}] [expr {$pad_edge - 0.2}] [expr {$x + 0.5}] $high
         }
     } else {
         lassign [lindex $level_bottom $level] low high
         set pad_edge [lindex $pad_low 0]
-        foreach position [list $from $to] {
+        foreach position $positions {
             set x [unit_x $position]
             rect metal1 [expr {$x - 0.5}] $low [expr {$x + 0.5}] [expr {$pad_edge + 0.2}]
         }
     }
-    rect metal1 [expr {[unit_x $from] - 0.5}] $low [expr {[unit_x $to] + 0.5}] $high
+    set positions [lsort -integer $positions]
+    rect metal1 [expr {[unit_x [lindex $positions 0]] - 0.5}] $low [expr {[unit_x [lindex $positions end]] + 0.5}] $high
 }
 
 # A terminal tied down to the guard ring, which is VSSA
@@ -105,8 +159,10 @@ proc exit_route {x via_band from_y to_y} {
 # ------------------------------------------------------------ dummies
 set dummies [list 0 1 [expr {$divider_end + 1}] [expr {$divider_end + 2}] \
     [expr {$units - 2}] [expr {$units - 1}]]
-foreach slot {116 119 120 123 124 127} {
-    lappend dummies [expr {$core_start + $slot}]
+for {set index 0} {$index < $core_slots} {incr index} {
+    if {[lindex [slot_owner $index] 0] eq "D"} {
+        lappend dummies {*}[slot_units $index]
+    }
 }
 foreach position $dummies {
     tie top $position
@@ -114,25 +170,25 @@ foreach position $dummies {
 }
 
 # ------------------------------------------------------------ core strings
-# Branch A is Ra1 and Rb1 (VBG, TAPP, X), branch B is Ra2, Rb2 and R3 (VBG,
-# TAPN, Y, Z). In each group of four slots A takes the ends and B the
-# middle. Link k is on top for odd k; the link that spans two units is on
-# the outer level.
-proc slot {branch unit} {
-    set group [expr {($unit - 1) / 2}]
-    if {$branch eq "A"} {
-        return [expr {4 * $group + (($unit % 2) ? 0 : 3)}]
-    }
-    return [expr {4 * $group + (($unit % 2) ? 1 : 2)}]
-}
-
+# Link k is on top for odd k, and the link that spans two slots takes the
+# outer levels. Between two Rb stages the strings cross over in nested
+# pairs (left to right on the outer level, right to left on the inner), so
+# each string keeps to itself and both get the same wiring. A link where a
+# single unit meets a stage joins all its terminals into one node.
 foreach {branch count} [list A $branch_a B $branch_b] {
     for {set unit 1} {$unit < $count} {incr unit} {
-        set from [expr {$core_start + [slot $branch $unit]}]
-        set to   [expr {$core_start + [slot $branch [expr {$unit + 1}]]}]
+        set from [slot $branch $unit]
+        set to   [slot $branch [expr {$unit + 1}]]
         set side [expr {($unit % 2) ? "top" : "bottom"}]
-        set level [expr {abs($to - $from) > 1 ? 1 : 0}]
-        link $side $level [expr {min($from, $to)}] [expr {max($from, $to)}]
+        set far  [expr {abs($to - $from) > 1}]
+        set left  [slot_units [expr {min($from, $to)}]]
+        set right [slot_units [expr {max($from, $to)}]]
+        if {[llength $left] == 2 && [llength $right] == 2} {
+            link $side [expr {2 * $far + 1}] [list [lindex $left 0] [lindex $right 1]]
+            link $side [expr {2 * $far}] [list [lindex $left 1] [lindex $right 0]]
+        } else {
+            link $side $far [concat $left $right]
+        }
     }
 }
 
@@ -140,13 +196,13 @@ foreach {branch count} [list A $branch_a B $branch_b] {
 for {set unit 1} {$unit < $divider_units} {incr unit} {
     set from [expr {$divider_end - $unit + 1}]
     set side [expr {($unit % 2) ? "top" : "bottom"}]
-    link $side 0 [expr {$from - 1}] $from
+    link $side 0 [list [expr {$from - 1}] $from]
 }
 tie bottom $divider_start
 
 # VBG joins the first unit of each string on the bottom inner level
-link bottom 0 $divider_end [expr {$core_start + 1}]
-link bottom 0 $core_start [expr {$core_start + 1}]
+link bottom 0 [list $divider_end [expr {$core_start + 1}]]
+link bottom 0 [list $core_start [expr {$core_start + 1}]]
 
 # ------------------------------------------------------------ exits
 set top_from    [lindex $level_top 0 0]
@@ -156,7 +212,7 @@ set bottom_to   [lindex $pin_bottom 0]
 
 # TAPP (A link 25, outer) and TAPN (B link 25, inner) rise on either side
 # of the same axis, and each crosses the other's link once.
-set axis [expr {([unit_x [expr {$core_start + 49}]] + [unit_x [expr {$core_start + 50}]]) / 2.0}]
+set axis [expr {([unit_x [lindex [slot_units 49] 0]] + [unit_x [lindex [slot_units 50] 0]]) / 2.0}]
 set tapp_x [expr {$axis + 0.8}]
 set tapn_x [expr {$axis - 0.8}]
 exit_route $tapp_x [lindex $level_top 1] $top_from $top_to
@@ -168,24 +224,29 @@ exit_route $vref_x [lindex $level_top 0] $top_from $top_to
 set vbg_x [unit_x [expr {$core_start - 1}]]
 exit_route $vbg_x [lindex $level_bottom 0] $bottom_from $bottom_to
 
-set x_x [unit_x [expr {$core_start + [slot A $branch_a]}]]
-exit_route $x_x {1.4 1.8} 1.9 $bottom_to
+# X (both Rb1 strings), Y (both Rb2 strings and R3) and Z leave upward
+# from the inner level by routes of one length.
+set x_units [slot_units [slot A $branch_a]]
+link top 0 $x_units
+set x_x [expr {([unit_x [lindex $x_units 0]] + [unit_x [lindex $x_units 1]]) / 2.0}]
+exit_route $x_x [lindex $level_top 0] $top_from $top_to
 
-set y_x [unit_x [expr {$core_start + 116}]]
-exit_route $y_x [lindex $level_bottom 1] [lindex $level_bottom 1 1] $bottom_to
+set y_units [slot_units [slot B [expr {$ra_units + $rb_stages + 1}]]]
+set y_x [expr {[unit_x [lindex $y_units 0]] - $pitch / 2.0}]
+exit_route $y_x [lindex $level_top 0] $top_from $top_to
 
-set z_x [unit_x [expr {$core_start + [slot B $branch_b]}]]
-exit_route $z_x {1.4 1.8} 1.9 $bottom_to
+set z_units [slot_units [slot B $branch_b]]
+link top 0 $z_units
+set z_x [unit_x [lindex $z_units 0]]
+exit_route $z_x [lindex $level_top 0] $top_from $top_to
 
 # ------------------------------------------------------------ ports
 lassign $pin_top low high
-foreach {name x} [list TAPP $tapp_x TAPN $tapn_x VREF $vref_x] {
+foreach {name x} [list TAPP $tapp_x TAPN $tapn_x VREF $vref_x X $x_x Y $y_x Z $z_x] {
     pin $name metal2 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
 }
 lassign $pin_bottom low high
-foreach {name x} [list VBG $vbg_x X $x_x Y $y_x Z $z_x] {
-    pin $name metal2 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
-}
+pin VBG metal2 [expr {$vbg_x - 0.3}] $low [expr {$vbg_x + 0.3}] $high
 set vssa_x [unit_x 0]
 pin VSSA metal1 [expr {$vssa_x - 0.5}] [expr {[lindex $pad_high 1] - 0.2}] [expr {$vssa_x + 0.5}] [expr {$ring_high + 0.2}]
 
