@@ -8,7 +8,7 @@ The three core leaves are drawn by Magic Tcl scripts in layout/ from the kit's d
 |------|--------|---------|------|
 | hantrim_pair | layout/hantrim_pair.tcl | 10 nfet_01v8_lvt, W = 10 um, L = 10 um, in a row, order D ABBA BAAB D | 114.7 x 20.4 um |
 | hantrim_pnp | layout/hantrim_pnp.tcl | 25 pnp_05v5_W3p40L3p40 at a 6.44 um pitch, Q1 centre, Q2 ring, padding on E1 at the rim's corners and edge centres | 37.1 x 36.0 um |
-| hantrim_res | layout/hantrim_res.tcl | 386 res_high_po units, W = 2.85 um, L = 25 um, in one row inside one guard ring | 1286.5 x 40.0 um |
+| hantrim_res | layout/hantrim_res.tcl | 586 res_high_po units, W = 2.85 um, L = 25 um, in one row inside one guard ring | 1952.5 x 40.0 um |
 
 ## 2. Matching and routing
 
@@ -16,20 +16,20 @@ The pair's gates leave upward to the INN and INP buses and its sources and drain
 
 In the pnp array, base and collector of Q1, Q2 and the dummies are strapped in li to the collector taps, which abut into one substrate tie. E1 and E2 run on metal2 tracks across the rows to two trunks of the same length on either side of the array. The E2 trunk carries an unused stub at the top that mirrors the E1 trunk.
 
-The resistor row holds, from the left, two dummies, the divider (Rtop next to VBG, then Rbot), two dummies, the 128 core slots and two dummies. The core is interleaved by groups of four slots, with branch A (Ra1, Rb1) at the ends and branch B (Ra2, Rb2, R3) in the middle of each group. A link that spans a group takes the outer level and the other the inner, so both branches get the same wiring. The last three groups hold R3 and six dummies in the A slots. TAPP and TAPN rise on metal2 at 0.8 um either side of one axis, and each crosses the other's link once.
+The resistor row holds, from the left, two dummies, the divider (Rtop next to VBG, then Rbot), two dummies, the 196 core slots and two dummies. The core is interleaved by groups of four slots, with branch A (Ra1, Rb1) at the ends and branch B (Ra2, Rb2, R3) in the middle of each group. A slot of Ra or R3 holds one unit. Each Rb is two parallel strings of 66 units, and a slot of Rb holds one stage of both strings as two units side by side, so the 66 stages of Rb1 and of Rb2 are interleaved in the same way as Ra1 and Ra2. A link that spans a group takes the outer levels and the other the inner, so both branches get the same wiring. Between two Rb stages the strings cross over in nested pairs (left unit to right unit on the outer level of the pair, right to left on the inner), so each string stays separate and both strings get the same wiring. Where a single unit meets a stage (TAPP, TAPN and Y), one link joins all three terminals. The last four groups hold the last stage of each Rb, R3 and eight dummies in the slots where a branch has ended. TAPP and TAPN rise on metal2 at 0.8 um either side of one axis, and each crosses the other's link once. X, Y and Z leave upward from the inner level by metal2 routes of the same length.
 
 ## 3. Sign-off figures
 
-Each figure below is from `signoff run signoff/CELL.toml` on the extracted leaf, tt corner, 30 fixed-seed mismatch samples, on the worktree of the commit that adds this file.
+Each figure below is from `signoff run signoff/CELL.toml` on the extracted leaf, tt corner, 30 fixed-seed mismatch samples. The hantrim_pair and hantrim_pnp rows come from the worktree of the commit that added this file, and the hantrim_res rows from commit 1629396.
 
 | Leaf | Row | Figure | Limit | Result |
 |------|-----|--------|-------|--------|
 | hantrim_pair | pair_offset_sigma | 0.289 mV | at most 0.35 mV | met |
 | hantrim_pnp | pnp_ratio_sigma | 0.144 % | at most 0.13 % | pending |
-| hantrim_res | divider_ratio_sigma | 0.0025 % | at most 0.1 % | met |
-| hantrim_res | rb_ratio_sigma | 0.077 % | at most 0.06 % | pending |
+| hantrim_res | divider_ratio_sigma | 0.0026 % | at most 0.1 % | met |
+| hantrim_res | rb_ratio_sigma | 0.029 % | at most 0.06 % | met |
 
-Every leaf is clean in the KLayout deck and in Magic's full rules, and matches its schematic in LVS. The planted fault pair_gate_on_inp (tests/faults/pair_gate_on_inp.patch) moves one INN gate to the INP bus and is caught by LVS. The two pending rows come from the kit's per-unit mismatch, which extraction does not change, and are described in doc/failures/pnp-ratio-mismatch.md and doc/failures/res-branch-mismatch.md.
+Every leaf is clean in the KLayout deck and in Magic's full rules, and matches its schematic in LVS. The planted fault pair_gate_on_inp (tests/faults/pair_gate_on_inp.patch) moves one INN gate to the INP bus and is caught by LVS. The pending row of hantrim_pnp comes from the kit's per-unit mismatch, which extraction does not change, and is described in doc/failures/pnp-ratio-mismatch.md. rb_ratio_sigma met its line only after each Rb was split into two parallel strings of four times the area (doc/failures/res-branch-mismatch.md).
 
 ## 4. Pictures
 
@@ -41,6 +41,6 @@ The pnp array is shown whole below.
 
 ![hantrim_pnp](plots/layout_pnp.png)
 
-The resistor row is too long to show whole, so the picture below gives the core slots from x = 985 to 1055 um with the TAPN and TAPP exits.
+The resistor row is too long to show whole, so the picture below gives the core from x = 985 to 1055 um, with the TAPN and TAPP exits and the first paired Rb stages on the right.
 
 ![hantrim_res around the taps](plots/layout_res.png)
