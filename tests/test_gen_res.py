@@ -14,7 +14,15 @@ SPEC.loader.exec_module(gen_res)
 
 
 def segments(text, name):
-    return len(re.findall(rf"(?m)^X{name}_\d+ ", text))
+    return len(re.findall(rf"(?m)^X{name}[a-d]?_\d+ ", text))
+
+
+def strings(text, name):
+    return len(set(re.findall(rf"(?m)^X{name}([a-d]?)_\d+ ", text)))
+
+
+def value(text, name):
+    return segments(text, name) / strings(text, name) ** 2
 
 
 class GeneratedNetlist(unittest.TestCase):
@@ -26,16 +34,17 @@ class GeneratedNetlist(unittest.TestCase):
         text = gen_res.netlist()
         self.assertEqual(segments(text, "ra1"), segments(text, "ra2"))
         self.assertEqual(segments(text, "rb1"), segments(text, "rb2"))
+        self.assertEqual(strings(text, "rb1"), strings(text, "rb2"))
 
     def test_ratios(self):
         text = gen_res.netlist()
-        ratio = (segments(text, "ra1") + segments(text, "rb1")) / segments(text, "r3")
+        ratio = (value(text, "ra1") + value(text, "rb1")) / value(text, "r3")
         self.assertAlmostEqual(ratio, 9.67, places=2)
-        divider = segments(text, "rbot") / (segments(text, "rbot") + segments(text, "rtop"))
+        divider = value(text, "rbot") / (value(text, "rbot") + value(text, "rtop"))
         self.assertAlmostEqual(divider * 1.2345, 1.200, places=3)
 
     def test_strings_are_continuous(self):
-        for name, start, end, count in [(n, a, b, c) for n, a, b, c, _ in gen_res.STRINGS]:
+        for name, start, end, count, _, _ in gen_res.STRINGS:
             lines = gen_res.string(name, start, end, count)
             nodes = [line.split()[1:3] for line in lines]
             self.assertEqual(nodes[0][0], start)
