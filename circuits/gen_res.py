@@ -14,12 +14,12 @@ LENGTH_UM = 25.0
 # Segment counts
 STRINGS = [
     # name, from, to, segments, parallel strings, reason
-    ("ra1", "VBG", "TAPP", 25, 1, "Ra, VBG to the tap"),
+    ("ra1", "VBG", "TAPP", 29, 1, "Ra, VBG to the tap, 29 units for the zero-TC point of the 4:32 pnp array"),
     ("rb1", "TAPP", "X", 66, 2, "Rb, 33 units' value on four times the area;"
      " about 0.3 V at 3 uA keeps the taps above 0.8 V hot"),
-    ("ra2", "VBG", "TAPN", 25, 1, "Ra, matched to ra1"),
+    ("ra2", "VBG", "TAPN", 29, 1, "Ra, matched to ra1"),
     ("rb2", "TAPN", "Y", 66, 2, "Rb, matched to rb1"),
-    ("r3", "Y", "Z", 6, 1, "R3, VT ln 8 over 3 uA; (Ra + Rb)/R3 = 9.67 puts the zero-TC peak near 45 C"),
+    ("r3", "Y", "Z", 6, 1, "R3, VT ln 8 over 3 uA; (Ra + Rb)/R3 = 10.33 for VEB1 at a quarter of the density"),
     ("rtop", "VBG", "VREF", 7, 1, "divider top, 252 units draw 1.6 uA"),
     ("rbot", "VREF", "VSSA", 245, 1, "divider bottom, 245/252 of VBG gives 1.200 V"),
 ]

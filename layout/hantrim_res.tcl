@@ -26,7 +26,7 @@ proc pin {name layer x1 y1 x2 y2} {
 # strings.
 set divider_units 252
 set rtop_units    7
-set ra_units      25
+set ra_units      29
 set rb_stages     66
 set r3_units      6
 set branch_a      [expr {$ra_units + $rb_stages}]
@@ -210,9 +210,11 @@ set top_to      [lindex $pin_top 1]
 set bottom_from [lindex $level_bottom 0 1]
 set bottom_to   [lindex $pin_bottom 0]
 
-# TAPP (A link 25, outer) and TAPN (B link 25, inner) rise on either side
-# of the same axis, and each crosses the other's link once.
-set axis [expr {([unit_x [lindex [slot_units 49] 0]] + [unit_x [lindex [slot_units 50] 0]]) / 2.0}]
+# TAPP (the A link after Ra, outer) and TAPN (the B link after Ra, inner)
+# rise on either side of the same axis, and each crosses the other's link
+# once.
+set tap_slots [list [slot B $ra_units] [slot B [expr {$ra_units + 1}]]]
+set axis [expr {([unit_x [lindex [slot_units [lindex $tap_slots 0]] 0]] + [unit_x [lindex [slot_units [lindex $tap_slots 1]] 0]]) / 2.0}]
 set tapp_x [expr {$axis + 0.8}]
 set tapn_x [expr {$axis - 0.8}]
 exit_route $tapp_x [lindex $level_top 1] $top_from $top_to
