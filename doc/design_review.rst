@@ -179,3 +179,38 @@ The first build (every analog block as transistors at the three corners, schemat
      - minor
      - No row left CI. The wall time of the whole CI run is given in README.md.
      - the CI run
+
+5. Core arrays enlarged for mismatch
+------------------------------------
+
+The drawn pnp and resistor arrays missed their lines of the mismatch budget (0.144 % against 0.13 % and 0.077 % against 0.06 %, extracted), because the kit draws its mismatch per unit. Q1 became four units against 32 Q2 units in a 10x10 array, and each Rb two parallel strings of 66 units. Before the merge the change was worked through against the plan's cases with the runs below, made with ``signoff sim`` on the merged worktree, hantrim_pnp, hantrim_res and hantrim_pair extracted and the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - 21
+     - Q1 at a quarter of the current density lowers VEB1 by VT ln 4 (36 mV at 27 C), and VREF fell to 1.1649 V at tt with the old ratio (psrr bench, schematic).
+     - blocks function and tc
+     - Ra grew from 25 to 29 units, so (Ra + Rb)/R3 went from 9.67 to 10.33 and VREF returned to 1.2002 V at tt. The box figure is 25.4, 25.0 and 19.4 ppm/C at tt, ss_cold and ff_hot against 50 (tc bench), so tc_stretch (25 ppm/C) is now missed at tt and ss_cold. The peak of VREF against temperature moved to about 30 C, and a whole unit more of Ra overshoots the tilt.
+     - function rows (wake), tc and tc_stretch (tc, every corner)
+   * - 22
+     - The tap common mode falls by the same 36 mV, to about 0.90 V at 110 C, and VCM no longer tracked it.
+     - risks calibration
+     - The VCM leg of hantrim_bias ends in four pnp units, the density of Q1. The taps stay above the 0.8 V of the plan.
+     - offset, cmp and trim
+   * - 23
+     - X, Z and the taps carry four times the junction and body capacitance, which moves the loop's poles.
+     - risks stability
+     - No change. The phase margin of the merged tree is given in the results table of README.md.
+     - stability (stb, every corner)
+   * - 24
+     - The 28 extra emitter junctions on E2 must be padded on E1.
+     - risks emi_shift
+     - Thirty-two padding units on E1, in the proportion of the 1:8 array.
+     - balance_vd (balance), emi_shift and emi_refire (emi)

@@ -8,7 +8,7 @@ The three core leaves are drawn by Magic Tcl scripts in layout/ from the kit's d
 |------|--------|---------|------|
 | hantrim_pair | layout/hantrim_pair.tcl | 10 nfet_01v8_lvt, W = 10 um, L = 10 um, in a row, order D ABBA BAAB D | 114.7 x 20.4 um |
 | hantrim_pnp | layout/hantrim_pnp.tcl | 100 pnp_05v5_W3p40L3p40 at a 6.44 um pitch, Q1 as the centre 2x2, Q2 the rest of the 6x6 block, padding on E1 in the next rim and at the outer corners | 69.3 x 68.2 um |
-| hantrim_res | layout/hantrim_res.tcl | 586 res_high_po units, W = 2.85 um, L = 25 um, in one row inside one guard ring | 1952.5 x 40.0 um |
+| hantrim_res | layout/hantrim_res.tcl | 594 res_high_po units, W = 2.85 um, L = 25 um, in one row inside one guard ring | 1979.1 x 40.0 um |
 
 ## 2. Matching and routing
 
@@ -20,16 +20,16 @@ The resistor row holds, from the left, two dummies, the divider (Rtop next to VB
 
 ## 3. Sign-off figures
 
-Each figure below is from `signoff run signoff/CELL.toml` on the extracted leaf, tt corner, 30 fixed-seed mismatch samples. The hantrim_pair and hantrim_pnp rows come from the worktree of the commit that added this file, and the hantrim_res rows from commit 1629396.
+Each figure below is from `signoff run signoff/CELL.toml` on the extracted leaf, tt corner, 30 fixed-seed mismatch samples. The hantrim_pair row comes from the worktree of the commit that added this file, and the hantrim_pnp and hantrim_res rows from commit c6d33d0, the first with the 4:32 pnp array and Ra at 29 units.
 
 | Leaf | Row | Figure | Limit | Result |
 |------|-----|--------|-------|--------|
 | hantrim_pair | pair_offset_sigma | 0.289 mV | at most 0.35 mV | met |
 | hantrim_pnp | pnp_ratio_sigma | 0.053 % | at most 0.13 % | met |
-| hantrim_res | divider_ratio_sigma | 0.0026 % | at most 0.1 % | met |
-| hantrim_res | rb_ratio_sigma | 0.029 % | at most 0.06 % | met |
+| hantrim_res | divider_ratio_sigma | 0.0027 % | at most 0.1 % | met |
+| hantrim_res | rb_ratio_sigma | 0.028 % | at most 0.06 % | met |
 
-Every leaf is clean in the KLayout deck and in Magic's full rules, and matches its schematic in LVS. The planted fault pair_gate_on_inp (tests/faults/pair_gate_on_inp.patch) moves one INN gate to the INP bus and is caught by LVS. The pending row of hantrim_pnp comes from the kit's per-unit mismatch, which extraction does not change, and is described in doc/failures/pnp-ratio-mismatch.md. rb_ratio_sigma met its line only after each Rb was split into two parallel strings of four times the area (doc/failures/res-branch-mismatch.md).
+Every leaf is clean in the KLayout deck and in Magic's full rules, and matches its schematic in LVS. The planted fault pair_gate_on_inp (tests/faults/pair_gate_on_inp.patch) moves one INN gate to the INP bus and is caught by LVS. The kit draws its mismatch per unit and extraction adds only capacitance, so both mismatch rows were met by area. Q1 became four units against 32 (doc/failures/pnp-ratio-mismatch.md), and each Rb two parallel strings of 66 units (doc/failures/res-branch-mismatch.md).
 
 ## 4. Pictures
 
@@ -41,6 +41,6 @@ The pnp array is shown whole below.
 
 ![hantrim_pnp](plots/layout_pnp.png)
 
-The resistor row is too long to show whole, so the picture below gives the core from x = 985 to 1055 um, with the TAPN and TAPP exits and the first paired Rb stages on the right.
+The resistor row is too long to show whole, so the picture below gives the core from x = 1011 to 1081 um, with the TAPN and TAPP exits and the first paired Rb stages on the right.
 
 ![hantrim_res around the taps](plots/layout_res.png)
