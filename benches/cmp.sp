@@ -67,7 +67,7 @@ XCMP   vdda_cmp 0 g1 vbn rst cal cmp hantrim_cmp
 Vos    vcmn vcm pwl(0 {vos1} 3.1u {vos1} 3.101u {vos2})
 Cload  vref 0 10p
 Ccmp   cmp  0 10f
-.nodeset v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=1.0 v(tapn)=1.0 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.71 v(z)=0.65
+.nodeset v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=0.97 v(tapn)=0.97 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.675 v(z)=0.62
 
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ Rb5 t5_s t5 1k
 XDUT vdda 0 en vref done supok cmp cal rst t0 t1 t2 t3 t4 t5 hantrim_core
 Cload vref 0 10p
 .include ../circuits/hantrim_core.spice
-.nodeset v(xdut.g2)=1.22 v(xdut.vbg)=1.235 v(xdut.g1)=1.22 v(xdut.tapp)=1.0 v(xdut.tapn)=1.0 v(xdut.vbn)=0.61 v(xdut.vbc)=1.32 v(xdut.idac)=1.33 v(xdut.x)=0.71 v(xdut.z)=0.65
+.nodeset v(xdut.g2)=1.22 v(xdut.vbg)=1.235 v(xdut.g1)=1.22 v(xdut.tapp)=0.97 v(xdut.tapn)=0.97 v(xdut.vbn)=0.61 v(xdut.vbc)=1.32 v(xdut.idac)=1.33 v(xdut.x)=0.675 v(xdut.z)=0.62
 
 .tran {min(5n, 0.04/fin)} 12u 0 {min(5n, 0.04/fin)}
 

@@ -32,7 +32,7 @@ Cload vref 0 {cload}
 
 Vinj vbg vbg_amp dc 0 ac {inject}
 Iinj 0 vbg dc 0 ac {1-inject}
-.nodeset v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=1.0 v(tapn)=1.0 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.71 v(z)=0.65
+.nodeset v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=0.97 v(tapn)=0.97 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.675 v(z)=0.62
 
 .control
 alterparam inject=1
