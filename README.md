@@ -17,7 +17,7 @@ hantrim_startup  hantrim_bias      hantrim_opamp                   │
                                      └──── TRIM[5:0], CAL, RST_CMP ◄───────────┘
  hantrim_res:  VBG ─ Ra1 ─ TAPP ─ Rb1 ─ X          VBG ─ Ra2 ─ TAPN ─ Rb2 ─ Y ─ R3 ─ Z
                VBG ─ Rtop ─ VREF pin ─ Rbot ─ VSSA
- hantrim_pnp:  Q1 (1 unit) at X, padded to match Z    Q2 (8 units) at Z
+ hantrim_pnp:  Q1 (4 units) at X, padded to match Z   Q2 (32 units) at Z
 ```
 
 The pins of the macro are listed below.
