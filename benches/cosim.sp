@@ -156,13 +156,13 @@ let win = (time gt 5.5u) * (time lt 6u)
 let ok = ok * (vecmax(v(cal) * win) lt h) * (vecmax(v(rst_cmp) * win) lt h)
 let ok = ok * (vecmin(v(code) + 100 * (1 - win)) eq 32) * (vecmax(v(code) * win) eq 32)
 
-* no VALID from the interrupted search, which would have come near 14 us;
-* the restarted search asserts VALID near 20 us
-let win = (time gt 5u) * (time lt 19u)
+* no VALID from the interrupted search, which would have come near 13 us;
+* the restarted search asserts VALID near 17.9 us
+let win = (time gt 5u) * (time lt 17.5u)
 let ok = ok * (vecmax(v(valid) * win) lt h)
 
 * search restarted and locked
-let win = (time gt 8.5u) * (time lt 9u)
+let win = (time gt 11u) * (time lt 11.5u)
 let ok = ok * (vecmin(v(cal) + 10 * (1 - win)) gt h)
 let win = (time gt 21.5u) * (time lt 22u)
 let ok = ok * (vecmin(v(valid) + 10 * (1 - win)) gt h)
@@ -211,7 +211,7 @@ let ok = ok * (vecmin(v(valid) + 10 * (1 - win)) gt h)
 let ok = ok * (vecmin(v(code) + 100 * (1 - win)) eq 13) * (vecmax(v(code) * win) eq 13)
 
 * second search ran and locked on the new target
-let win = (time gt 20.5u) * (time lt 21u)
+let win = (time gt 23u) * (time lt 23.5u)
 let ok = ok * (vecmax(v(cal) * win) gt h)
 let win = time gt 34.5u
 let ok = ok * (vecmin(v(valid) + 10 * (1 - win)) gt h)

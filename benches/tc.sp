@@ -35,9 +35,8 @@ Cload vref 0 10p
 
 .control
 * ------------------------------------------------------------ settings
-* VALID rises 72 clocks after the loop closes, 15 to 18 us into the run
-* (latest at ss_cold). VREF is read over the last microsecond, which must
-* start at least 1 us after VALID.
+* VALID rises 32 clocks after the loop closes. VREF is read over the last
+* microsecond, which must start at least 1 us after VALID.
 set temps   = ( -20 -5 10 25 40 55 70 85 100 110 )
 let tstop   = 21u
 let tread   = 20u

@@ -92,10 +92,21 @@ XSMP CCB CAL  D2 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XSGN G2 CALB G1 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, keeps charge on G2 low
 XSGP G2 CAL  G1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, keeps charge on G2 low
 
-* Hold capacitor, 2 pF to VDDA, keeps MP_OUT running while G1 is away.
+* Dummies on the G2 side take back the channel charge that the switch
+* leaves on G2 when CAL rises. Without them G2 stepped 0.84 mV at ff_hot
+* (0.21 mV at tt, -0.19 mV at ss_cold) and VREF sagged 5 mV during the
+* search. Each dummy follows its own switch, so the pair cancels both when
+* G2 sits near VDDA (pfet charge) and when it sits low (nfet charge).
+XDGP G2 CALB G2 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ half of XSGP, the charge it leaves on G2
+XDGN G2 CAL  G2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ half of XSGN, the charge it leaves on G2
+
+* Hold capacitor, 4 pF to VDDA, keeps MP_OUT running while G1 is away.
 * It also sets the dominant pole at G2; 0.5 pF left the loop unstable
-* with 10 pF on VREF.
-XCH  VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 32 x 32 um MIM, 2 pF
+* with 10 pF on VREF. At 2 pF the slow mirror and the bias copies of G2
+* left 7.4 dB of gain margin at ff_hot, and the loop rang near 350 kHz
+* for 10 us after the start-up peak, so CAL held G2 in mid-swing.
+XCH1 VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 32 x 32 um MIM, 2 pF
+XCH2 VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ second unit, 12 dB of gain margin at ff_hot
 
 * ------------------------------------------------------------ control
 XICAL CAL CALB VDDA VSSA hantrim_inv  $ CAL complement

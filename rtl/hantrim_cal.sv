@@ -16,9 +16,9 @@ module hantrim_cal (
   // ------------------------------------------------------------ constants
 
   localparam logic [5:0] MID_CODE     = 6'b100000;
-  localparam logic [3:0] SETTLE_LAST  = 4'd7;
-  localparam logic [3:0] PREP_LAST    = 4'd3;
-  localparam logic [6:0] HOLD_LAST    = 7'd71;
+  localparam logic [4:0] SETTLE_LAST  = 5'd31;
+  localparam logic [4:0] PREP_LAST    = 5'd3;
+  localparam logic [6:0] HOLD_LAST    = 7'd31;
   localparam logic [2:0] BIT_MSB      = 3'd5;
   localparam logic [1:0] PHASE_SAMPLE = 2'd2;
   localparam logic [1:0] PHASE_LAST   = 2'd3;
@@ -36,7 +36,7 @@ module hantrim_cal (
   // ------------------------------------------------------------ registers
 
   state_t     state,        state_next;
-  logic [3:0] settle_count, settle_next;
+  logic [4:0] settle_count, settle_next;
   logic [6:0] hold_count,   hold_next;
   logic [2:0] bit_index,    bit_next;
   logic [1:0] phase,        phase_next;
@@ -108,9 +108,12 @@ module hantrim_cal (
         end
 
         // The loop stays closed while it settles, so that the hold
-        // capacitor captures G2 at its working point when CAL rises.
+        // capacitor captures G2 at its working point when CAL rises. At
+        // ff_hot READY comes about 1 us after the start-up peak, and 8
+        // clocks held G2 22 mV off its working point. The 32 clocks are
+        // taken from HOLD, which a correct hold no longer needs.
         SETTLE: begin
-          settle_next = settle_count + 4'd1;
+          settle_next = settle_count + 5'd1;
           if (settle_count == SETTLE_LAST) begin
             state_next   = PREP;
             settle_next  = '0;
@@ -121,7 +124,7 @@ module hantrim_cal (
 
         // inputs to VCM, comparator in reset
         PREP: begin
-          settle_next = settle_count + 4'd1;
+          settle_next = settle_count + 5'd1;
           if (settle_count == PREP_LAST) begin
             // first trial is bit 5 alone, which is the mid code
             state_next = SEARCH;
