@@ -110,8 +110,9 @@ module hantrim_cal (
         // The loop stays closed while it settles, so that the hold
         // capacitor captures G2 at its working point when CAL rises. At
         // ff_hot READY comes about 1 us after the start-up peak, and 8
-        // clocks held G2 22 mV off its working point. The 32 clocks are
-        // taken from HOLD, which a correct hold no longer needs.
+        // clocks held G2 23 mV off its working point. The longer settle is
+        // paid for by a 32-clock HOLD instead of 72, since the loop now
+        // closes near its working point.
         SETTLE: begin
           settle_next = settle_count + 5'd1;
           if (settle_count == SETTLE_LAST) begin
