@@ -104,7 +104,7 @@ XDGN G2 CAL  G2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=
 * It also sets the dominant pole at G2; 0.5 pF left the loop unstable
 * with 10 pF on VREF. At 2 pF the slow mirror and the bias copies of G2
 * left 7.4 dB of gain margin at ff_hot, and the loop rang near 350 kHz
-* for 10 us after the start-up peak, so CAL held G2 in mid-swing.
+* for about 8 us after the start-up peak, so CAL held G2 in mid-swing.
 XCH1 VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 32 x 32 um MIM, 2 pF
 XCH2 VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ second unit, 12 dB of gain margin at ff_hot
 

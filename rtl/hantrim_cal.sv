@@ -109,10 +109,10 @@ module hantrim_cal (
 
         // The loop stays closed while it settles, so that the hold
         // capacitor captures G2 at its working point when CAL rises. At
-        // ff_hot READY comes about 1 us after the start-up peak, and 8
-        // clocks held G2 23 mV off its working point. The longer settle is
-        // paid for by a 32-clock HOLD instead of 72, since the loop now
-        // closes near its working point.
+        // ff_hot READY comes near the start-up peak, and 8 clocks held G2
+        // 23 mV off its working point. The longer settle is paid for by a
+        // 32-clock HOLD instead of 72, since the loop now closes near its
+        // working point.
         SETTLE: begin
           settle_next = settle_count + 5'd1;
           if (settle_count == SETTLE_LAST) begin

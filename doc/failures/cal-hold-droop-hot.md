@@ -17,8 +17,75 @@ At ss_hot_low the first CAL lasts only 0.5 us (8.10 to 8.60 us), so that search 
 
 ## Cause
 
-The cause has not been found yet. The droop appears only at 110 C, so leakage into the held G2 is the first suspect. G2 sits on its 2 pF hold capacitor while CAL is high. The search itself is not disturbed enough to miss the function rows, but it runs on a core that is up to 150 mV away from its working point. That common mode is not the one at which the offset is later cancelled.
+Leakage into the held G2 is not the cause. The loop was opened while it was still ringing after the start-up peak, so the hold capacitor captured G2 away from its working point and the core then settled, open loop, to the current of that G2.
+
+The wake bench at ff_hot was repeated on e73b9b0 (circuits of 49dde4e, leaves extracted) with G2 saved. G2 was 1.6033 V when CAL rose, 23 mV above its final 1.5798 V, and it moved by less than 0.1 mV during the whole search. VREF fell with the core's own time constant, about 1 us, towards the level that the held MP_OUT current gives. G2 had peaked at 1.608 V at 6.2 us while the loop pulled VREF back from its 1.350 V start-up peak at 5.4 us. READY came at about the time of that peak, so CAL rose 1.1 us after it.
+
+A transient deck in build/ started the macro at its settled operating point at ff_hot (same netlists, leaves extracted) and held CAL high for 3.6 us. It measured the following:
+
+- G2 stepped 0.84 mV when CAL rose and then stayed within 0.01 mV, and VREF sagged 5.2 mV from that step alone.
+- The currents into G2 averaged over the hold were 5.6 pA through the open G1-G2 switch, 2.7 pA through XPG2 in hantrim_bias, 6.9 pA through XMtie in hantrim_startup and 0.9 pA in the hold capacitor. Together they move 2 pF by about 20 uV in 3.6 us.
+- The same step was 0.21 mV at tt and -0.19 mV at ss_cold. It is the channel charge of the G1-G2 switch, mostly the pfet when G2 sits near VDDA and the nfet when G2 is low.
+
+The ringing comes from the loop's small gain margin at 110 C. The stb deck, with the loop gain written out, gave the margins below at 10 pF. MP_OUT's copies in hantrim_bias make VBN and VBC follow G2. The tail and the cascode gates then feed G2 back into G1 through both sides of the pair, and above the pole of the slow 800 um2 mirror the two sides no longer cancel. The mirror pole drops with gm/I at 110 C while the crossover rises with the ff devices, so the margin is smallest at ff_hot.
+
+| Loop at ff_hot, 10 pF | Gain margin | Phase -180 deg at | Crossover |
+|-----------------------|-------------|-------------------|-----------|
+| 2 pF hold (tt 11.9 dB, ss_cold 15.7 dB) | 7.4 dB | 434 kHz | 197 kHz |
+| bias copies of G2 cut for AC (ideal L and C) | 20.5 dB | 628 kHz | 104 kHz |
+| tail gate alone filtered (ideal R and C) | 17.4 dB | 652 kHz | 134 kHz |
+| cascode gate alone filtered (ideal R and C) | 15.4 dB | 545 kHz | 127 kHz |
+| mirror cut to 6.25 um2 a unit | 23.1 dB | 1.11 MHz | 127 kHz |
+| 4 pF hold | 12.4 dB | 418 kHz | 134 kHz |
+
+The rows between the first and the last are diagnostic variants in copies of the deck and are not part of the design. With 2 pF and a longer settle, G2 in the wake at ff_hot came within 2 mV of its working point only about 5.5 us after READY.
+
+## Attempts
+
+Each attempt was run in copies of the wake deck in build/ (leaves extracted, working tree ahead of e73b9b0), with the sequencer built with the settle and hold lengths given. The table gives VREF when CAL rises, the lowest VREF during CAL, the final VREF, the code and valid_us. During CAL VREF stays at the level that the loop reached with the mid code 32, and each code moves VREF by about 2 mV, so VREF during CAL differs from the final VREF by up to 4 mV even with a correct hold.
+
+| Attempt | Corner | CAL rises | Lowest in CAL | Final | Code | valid_us |
+|---------|--------|-----------|---------------|-------|------|----------|
+| 1: switch dummies, 2 pF, settle 40, hold 40 | ff_hot | 1.2000 V | 1.2000 V (highest 1.2149 V) | 1.1998 V | 31 | 19.10 |
+| 2: as 1, tail gate filtered by 1 MOhm and 1 pF | ff_hot | 1.1996 V | 1.1950 V | 1.2018 V | 30 | 18.98 |
+| 2 | ss_cold | 1.1991 V | 1.1991 V | 1.2012 V | 31 | 29.23 |
+| 3: switch dummies, 4 pF, settle 40, hold 40 | ff_hot | 1.1985 V | 1.1954 V | 1.1998 V | 31 | 19.60 |
+| 3 | tt | 1.2010 V | 1.2006 V | 1.2028 V | 31 | 21.98 |
+| 3 | ss_cold | 1.1979 V | 1.1976 V | 1.2012 V | 31 | 25.48 |
+
+Attempt 1 held G2 correctly, but at ff_hot the loop still rang when CAL rose, and VREF rose 15 mV during the search. Attempt 2 raised the gain margin and kept the bandwidth, but the filter changes the start-up: the peak was 1.313 V at tt and 1.413 V at ss_cold, READY came 4.6 us later at ss_cold and valid_time was missed. With 0.5 MOhm the peak at ff_hot was 1.501 V. Attempt 3 settles well, but the larger hold capacitor delays READY at ss_cold by 0.9 us, so a settle and a hold of 40 clocks each missed valid_time.
 
 ## Fix
 
-None yet. The item stays open in signoff/pending as cal_hold_droop, together with the 8-clock settle that leaves ss_hot_low and ff_hot unsettled when CAL rises.
+The fix has three parts. The hold capacitor is 4 pF, two 32 x 32 um MIM units to VDDA, which raises the gain margin at ff_hot from 7.4 to 12.4 dB. Two dummies of half the switch size, with source and drain on G2 and the opposite phase on the gate, take back the switch's charge. In the hold deck from the settled point the step on G2 fell to 0.05, -0.01 and -0.01 mV at ff_hot, tt and ss_cold, and VREF moved by 0.29, 0.18 and 0.07 mV during the hold. The sequencer settles for 32 clocks after READY instead of 8, and holds for 32 clocks after CAL falls instead of 72, so VALID comes 1.1 to 1.5 us earlier than before.
+
+## Results
+
+The wake bench was run with `signoff sim` on a584a1a (leaves extracted), with the crossings from sweeps/hantrim_crossings.toml.
+
+| Corner | CAL | CAL rises | Lowest in CAL | Final | Code | valid_us | wake_us | Peak |
+|--------|-----|-----------|---------------|-------|------|----------|---------|------|
+| tt | 12.35 to 15.98 us | 1.2014 V | 1.2008 V | 1.2028 V | 31 | 19.98 | 17.99 | 1.230 V |
+| ss_cold | 15.85 to 19.48 us | 1.1984 V | 1.1975 V | 1.2012 V | 31 | 23.48 | 20.61 | 1.230 V |
+| ff_hot | 9.98 to 13.60 us | 1.2016 V | 1.1998 V | 1.1998 V | 31 | 17.60 | 16.00 | 1.315 V |
+| ff_hot_low | 10.48 to 14.10 us | 1.1990 V | 1.1990 V | 1.2016 V | 30 | 18.10 | 16.49 | 1.255 V |
+| ss_hot_low | 13.23 to 16.85 us | 1.1986 V | 1.1985 V | 1.2011 V | 31 | 20.85 | 19.10 | 1.202 V |
+| ff_rc_high | 12.98 to 16.60 us | 1.2019 V | 1.2012 V | 1.2027 V | 31 | 20.60 | 19.16 | 1.243 V |
+| ff_cold_high | 11.10 to 14.73 us | 1.1980 V | 1.1971 V | 1.1997 V | 31 | 18.73 | 16.33 | 1.306 V |
+| ss_rc_low | 11.85 to 15.48 us | 1.1991 V | 1.1990 V | 1.2032 V | 31 | 19.48 | 15.99 | 1.271 V |
+
+VREF moves by at most 1.8 mV during the search (ff_hot), against 113 mV before, and every corner runs a single search. valid_err_mv is at most 0.29 mV (ss_hot_low and ff_rc_high). The calibrated code at tt changed from 32 to 31, because the search now runs at the working point. The peak fell at most corners as a side effect, but it still misses 1.26 V at ff_hot, ff_cold_high and ss_rc_low.
+
+The other rows of the op-amp were run with `signoff sim` on a584a1a (leaves extracted).
+
+| Bench | tt | ss_cold | ff_hot |
+|-------|----|---------|--------|
+| stb, pm_deg at 1 pF and 10 pF | 73.2, 69.8 deg | 76.4, 73.3 deg | 68.5, 64.4 deg |
+| psrr, psrr_db | 40.6 dB | 37.8 dB | 39.0 dB |
+| balance, vd_pct_1g | 0.082 % | 0.076 % | 0.087 % |
+| noise, vn_1hz_uv and vn_0p1_10hz_uv | 45.5 uV/rtHz, 98.6 uVrms | 44.0 uV/rtHz, 95.3 uVrms | 46.9 uV/rtHz, 101.6 uVrms |
+| startup, vref_v at 5 us and 1 ms ramps | 1.2008, 1.2008 V | 1.1992, 1.1993 V | 1.1977, 1.1977 V |
+| powerdown, ipd_na | | 0.68 nA | 109.5 nA |
+| enwake, wake_us at EN low 2 us and 20 us | | | 13.54, 14.04 us |
+
+The enwake bench at ff_hot read IDAC 0.94 and 0.46 mV below its final value when CAL rose, against 8.65 mV on c51a2c9. The cmp bench at tt gave cmp_p1 1, cmp_m1 0, cmp_p1_noisy 1, cmp_m1_noisy 1 and a quiet threshold of -0.47 step, as before. The trim bench at tt (30 samples) gave a spread of 0.27 % and codes 15 to 46. The cosim bench gives rerun_ok and restarts_ok 1 after its time windows were moved to the new settle and hold lengths. With the Miller switch phases swapped as in tests/faults/miller_switch_phase.patch, a copy of the stb deck gave 13 deg of phase margin at tt, so the stability row still fails under that fault. The fault run of signoff and the wake_noisy, wake_slow and tc benches were not run on this design.
