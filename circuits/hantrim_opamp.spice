@@ -100,13 +100,16 @@ XSGP G2 CAL  G1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XDGP G2 CALB G2 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ half of XSGP, the charge it leaves on G2
 XDGN G2 CAL  G2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ half of XSGN, the charge it leaves on G2
 
-* Hold capacitor, 4 pF to VDDA, keeps MP_OUT running while G1 is away.
+* Hold capacitor, 2 pF to VDDA, keeps MP_OUT running while G1 is away.
 * It also sets the dominant pole at G2; 0.5 pF left the loop unstable
-* with 10 pF on VREF. At 2 pF the slow mirror and the bias copies of G2
-* left 7.4 dB of gain margin at ff_hot, and the loop rang near 350 kHz
-* for about 8 us after the start-up peak, so CAL held G2 in mid-swing.
-XCH1 VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 32 x 32 um MIM, 2 pF
-XCH2 VDDA G2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ second unit, 12 dB of gain margin at ff_hot
+* with 10 pF on VREF. Directly on G2 it left 7.4 dB of gain margin at
+* ff_hot, from the slow mirror and the bias copies of G2, and the loop rang
+* near 350 kHz for about 8 us after the start-up peak, so CAL held G2 in
+* mid-swing. The series resistor puts a zero near 0.8 MHz, above the
+* crossover. A second 2 pF unit gave more margin but slowed the start-up,
+* and SUPOK then rose at 1.35 V in the detect bench at tt.
+XCH  VDDA G2H sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 32 x 32 um MIM, 2 pF
+XRCH G2H  G2  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ one 98 kOhm segment, 11 dB of gain margin at ff_hot; 200 kOhm gave 9.4 dB
 
 * ------------------------------------------------------------ control
 XICAL CAL CALB VDDA VSSA hantrim_inv  $ CAL complement
