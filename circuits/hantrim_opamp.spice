@@ -109,7 +109,7 @@ XDGN G2 CAL  G2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=
 * crossover. A second 2 pF unit gave more margin but slowed the start-up,
 * and SUPOK then rose at 1.35 V in the detect bench at tt.
 XCH  VDDA G2H sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 32 x 32 um MIM, 2 pF
-XRCH G2H  G2  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ one 98 kOhm segment, 11 dB of gain margin at ff_hot; 200 kOhm gave 9.4 dB
+XRCH G2H  G2  VDDA sky130_fd_pr__res_high_po w=1 l=300  $ one 98 kOhm segment, 11 dB of gain margin at ff_hot; body on VDDA keeps G2 referred to VDDA
 
 * ------------------------------------------------------------ control
 XICAL CAL CALB VDDA VSSA hantrim_inv  $ CAL complement
