@@ -77,8 +77,11 @@ The wake bench was run with `signoff sim` on d680987 (leaves extracted), with th
 | ff_hot | 9.48 to 13.10 us | 1.1980 V | 1.1975 V | 1.1998 V | 31 | 17.10 | 14.66 | 1.311 V |
 | ff_hot_low | 9.85 to 13.48 us | 1.1974 V | 1.1954 V | 1.2016 V | 30 | 17.48 | 15.09 | 1.297 V |
 | ss_hot_low | 14.10 to 17.73 us | 1.2007 V | 1.1991 V | 1.2011 V | 31 | 21.73 | 20.10 | 1.438 V |
+| ff_rc_high | 11.98 to 15.60 us | 1.2028 V | 1.2007 V | 1.2027 V | 31 | 19.60 | 17.75 | 1.273 V |
+| ff_cold_high | 10.73 to 14.35 us | 1.1980 V | 1.1975 V | 1.1997 V | 31 | 18.35 | 15.47 | 1.299 V |
+| ss_rc_low | 11.48 to 15.10 us | 1.2009 V | 1.2007 V | 1.2032 V | 31 | 19.10 | 16.24 | 1.267 V |
 
-VREF moves by at most 2.0 mV during the search (ff_hot_low), against 113 mV at ff_hot before, and each run makes a single search. valid_err_mv is at most 0.37 mV (ss_hot_low). The peak at ss_hot_low (7.0 us) comes from the start-up before CAL. The calibrated code at tt changed from 32 to 31, because the search now runs at the working point. The other three crossings were run only on attempt 4.
+VREF moves by at most 2.1 mV during the search (ff_rc_high), against 113 mV at ff_hot before, and each run makes a single search. valid_err_mv is at most 0.37 mV (ss_hot_low). The peak at ss_hot_low (7.0 us) comes from the start-up before CAL. The calibrated code at tt changed from 32 to 31, because the search now runs at the working point.
 
 The other rows of the op-amp were run with `signoff sim` on d680987 (leaves extracted), except where a commit is named.
 
