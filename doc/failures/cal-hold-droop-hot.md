@@ -93,7 +93,7 @@ The other rows of the op-amp were run with `signoff sim` on d680987 (leaves extr
 | detect, supok_up_v | 1.551 V | 1.551 V | 1.545 V |
 | noise, vn_1hz_uv and vn_0p1_10hz_uv | 45.5 uV/rtHz, 98.6 uVrms (3c746ce) | | 46.9 uV/rtHz, 101.6 uVrms |
 
-The psrr bench gave 28.0 dB at ff_hot_low and 30.0 dB at ss_rc_low. The cmp bench at tt on 3c746ce gave cmp_p1 1, cmp_m1 0, cmp_p1_noisy 1, cmp_m1_noisy 1 and a quiet threshold of -0.47 step, as before. The cosim bench gives rerun_ok and restarts_ok 1 after its time windows were moved to the new settle and hold lengths. On attempt 4 the enwake bench at ff_hot read IDAC 0.94 mV below its final value when CAL rose, against 8.65 mV on c51a2c9, and emi at 1 GHz at ff_hot gave a shift of 0.025 %. The emi, trim, tc, wake_noisy and wake_slow benches were not run on d680987.
+The psrr bench gave 28.0 dB at ff_hot_low and 30.0 dB at ss_rc_low. The cmp bench at tt gave cmp_p1 1, cmp_m1 0, cmp_p1_noisy 1, cmp_m1_noisy 1 and a quiet threshold of -0.47 step, as before. The cosim bench gives rerun_ok and restarts_ok 1 after its time windows were moved to the new settle and hold lengths. On attempt 4 the enwake bench at ff_hot read IDAC 0.94 mV below its final value when CAL rose, against 8.65 mV on c51a2c9, and emi at 1 GHz at ff_hot gave a shift of 0.025 %. The emi, trim, tc, wake_noisy and wake_slow benches were not run on d680987.
 
 ## Supply-good detector
 
