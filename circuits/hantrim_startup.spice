@@ -32,8 +32,8 @@ XRhys    TH    A     VSSA  sky130_fd_pr__res_high_po     w=0.35 l=880    $ raise
 XMhys    TH    SOKB  A     VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch near ground, full gate drive
 
 * core-alive sense
-XMD      A     VBG   S     VSSA  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ weak inversion at the 0.15 uA trip, falling trip near 0.5 V
-XRdeg    S     VSSA  VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 0.15 uA x 2 MOhm lifts the rising trip to about 1 V
+XMD      A     VBG   S     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ W/L 1/48, near its zero-TC current at the trip
+XRdeg    S     VSSA  VSSA  sky130_fd_pr__res_high_po     w=0.35 l=1400   $ 1.4 MOhm lifts the rising trip to about 1.05 V
 XMdeg    S     DONE  VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ shorts Rdeg once DONE is high, the hysteresis
 * A is held at VDDA in power-down, which reads as a dead core. Held at
 * VSSA, it read as alive the moment EN rose, and the wake by EN asserted
@@ -60,7 +60,7 @@ XMb_n2   BD    ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 
 * RC filter
 XRfd     BD    FD    VSSA  sky130_fd_pr__res_high_po     w=0.35 l=1000   $ 1 MOhm
-XCfd     FD    VSSA  sky130_fd_pr__cap_mim_m3_1  w=19 l=19               $ 0.72 pF, 0.72 us with Rfd, 40x down at 10 MHz; 0.5 pF let DONE rise on the tail of the 5 us ramp
+XCfd     FD    VSSA  sky130_fd_pr__cap_mim_m3_1  w=14 l=14               $ 0.4 pF, 0.4 us with Rfd, 25x down at 10 MHz
 XMfdclr  FD    ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cfd in 10 ns
 
 * Schmitt trigger
@@ -78,35 +78,71 @@ XMdo_n   DONE  DONEB VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 * ============================================================================
 * G2 start-up clamp
 * ============================================================================
-* PD = NOR(DONE, ENB)
-XMpd_p1  PX    DONE  VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ series pair, twice the nfet width
+* release delay
+* The floor is let go 1.6 to 2.1 us after DONE. At ff_hot DONE comes on the
+* ramp with VBG still rising on the floor, and a release at DONE let the
+* first stage pull G2 away while its tail current grew.
+XRdl     DONE  DLF   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 2 MOhm, 3.2 us with Cdl
+XCdl     DLF   VSSA  sky130_fd_pr__cap_mim_m3_1  w=28 l=28               $ 1.6 pF; release lands before CAL at ss_cold
+XMdlclr  DLF   ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cdl in 10 ns
+XMdl1_p  DLB   DLF   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
+XMdl1_n  DLB   DLF   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
+XMdl2_p  DL    DLB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
+XMdl2_n  DL    DLB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
+
+* PD = NOR(DL, ENB)
+XMpd_p1  PX    DL    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ series pair, twice the nfet width
 XMpd_p2  PD    ENB   PX    VDDA  sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ as above
-XMpd_n1  PD    DONE  VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
+XMpd_n1  PD    DL    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
 XMpd_n2  PD    ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
 
 XMpi_p   PDB   PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
 XMpi_n   PDB   PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
 
 * Floor on G2. While PD is high, G2 is tied to the diode KR, a replica of
-* two MP_OUT units fed by Rsink, so G2 cannot fall below the replica's gate
-* voltage at that current plus what the first stage pulls. The floor is
-* held until DONE. Released at the unfiltered sense, it leaves VBG near
-* 1.0 V, the first stage drives G2 below its working point and VREF
-* overshoots (doc/failures/startup-clamp-release.md).
-XMrsw    RS    PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58  $ cuts the replica after DONE; wide, so its drop stays near 10 mV (estimate)
+* two MP_OUT units fed by the floor current, so G2 cannot fall below the
+* replica's gate voltage at that current plus what the first stage pulls.
+* Released with VBG still far below its final value, the first stage drives
+* G2 below its working point and VREF overshoots
+* (doc/failures/startup-clamp-release.md).
+XMrsw    RS    PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58  $ cuts the replica and the floor current at release; wide for a small drop
 XMrep1   KR    KR    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ MP_OUT unit, two at its working current
 XMrep2   KR    KR    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ as above
-XRsink   KR    KS    VSSA  sky130_fd_pr__res_high_po     w=0.35 l=560    $ about 2.2 uA at tt; 0.7 MOhm starved the floor at ss_cold
-XMsink   KS    PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ near ground, full gate drive
+XMsink   KR    FG    VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of XMfn1, the floor current
 XMtie    G2    PDB   KR    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ lvt passes KR near 0.9 V at ss_cold; at w=1 the first stage pulled G2 40 mV through it
 
-* After DONE, KR is taken to VSSA, so XMtie sees G2 as its source and a
+* After release, KR is taken to VSSA, so XMtie sees G2 as its source and a
 * reverse gate drive. Left near VDDA, KR made XMtie leak into G2 at ff_hot
 * and VREF sagged 80 mV during the search, while G2 sat on its hold
 * capacitor. In power-down KR is left to float, so nothing leaks to VSSA.
-XMkclr   KR    DONE  VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
+XMkclr   KR    PDB   KE    VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak, so it cannot pull G2 through XMtie while that turns off
+XMken    KE    EN    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ open in power-down, so KR floats
 
 Cwire_g2 G2    VSSA  5f  $ wire estimate, dropped when drawn
+
+* Floor current
+* A beta multiplier in weak inversion sinks n Vt ln(8) over res_high_po,
+* which follows the core's PTAT current over process and temperature and
+* does not move with VDDA. The resistor floor that it replaced ran from 0.84
+* to 1.18 of the working current between ss_hot_low and ff_hot.
+XMfp1    FP    FP    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ MP_OUT unit as the diode
+XMfp2    FG    FP    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 1:1 with XMfp1
+XMfn1    FG    FG    VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ weak inversion near 2 uA
+XMfn2    FP    FG    FB    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ eight units of XMfn1
+XMfn3    FP    FG    FB    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as above
+XMfn4    FP    FG    FB    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as above
+XMfn5    FP    FG    FB    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as above
+XMfn6    FP    FG    FB    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as above
+XMfn7    FP    FG    FB    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as above
+XMfn8    FP    FG    FB    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as above
+XMfn9    FP    FG    FB    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as above
+XRfb     FB    VSSA  VSSA  sky130_fd_pr__res_high_po     w=0.35 l=52     $ 0.96 to 1.10 of the working current, ss_cold to ff_hot
+XMfclr   FG    PDB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ holds the multiplier off after release
+
+* multiplier start-up, off once FU follows RS
+XMfc     FU    FP    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy, lifts FU once the multiplier runs
+XRfu     FU    VSSA  VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 2 MOhm, pulls FU low while the multiplier is off
+XMfk     FG    FU    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ feeds FG while FU is low
 
 * ============================================================================
 * Supply-good comparator
