@@ -79,7 +79,7 @@ XMdo_n   DONE  DONEB VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 * G2 start-up clamp
 * ============================================================================
 * release delay
-* The floor is let go 1.6 to 2.1 us after DONE. At ff_hot DONE comes on the
+* The floor is let go 1.2 to 2.4 us after DONE. At ff_hot DONE comes on the
 * ramp with VBG still rising on the floor, and a release at DONE let the
 * first stage pull G2 away while its tail current grew.
 XRdl     DONE  DLF   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 2 MOhm, 3.2 us with Cdl
