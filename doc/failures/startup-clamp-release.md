@@ -143,7 +143,9 @@ On the same commit the other benches of the block gave the figures below (`signo
 
 The peak now stays under 1.26 V at every corner of the specification and at four of the five crossings. VALID at ss_cold comes 0.13 us later than on e73b9b0 (24.60 us), because VBG starts to rise about 0.25 us later on the ramp than with the resistor floor. At ff_hot and ss_cold the wake by EN is 1.2 to 2.6 us slower than in the CI run of 3f83ddc, by the release delay, and the power-down current at ff_hot rose from 110 to 122 nA.
 
-At ss_rc_low the peak of 1.2797 V comes before DONE. The first stage pulls G2 about 60 mV below the floor through XMtie, and MP_OUT carries four times the current that it pulls through the replica, as at ss_cold in attempts 1 to 8. More replica units would cut that gain, but attempt 5 showed that they slow the wake at ss_cold, so this is left open.
+At ss_rc_low the peak of 1.2797 V comes before DONE. The first stage pulls G2 about 60 mV below the floor through XMtie, and MP_OUT carries four times the current that it pulls through the replica, as at ss_cold in attempts 1 to 8.
+
+Attempt 17 cut that gain with four replica units and XMsink at w=16, which keeps the floor voltage on G2. It was run only in ngspice, on the wake decks that `signoff sim` wrote for 423c82e with the start-up subcircuit replaced (leaves extracted). The peak fell to 1.2053 V at ss_cold with VALID at 24.23 us, to 1.2333 V at ss_rc_low and to 1.2083 V at tt, but rose to 1.354 V at ff_hot. There the stiffer floor, 1.10 of the working current, held VBG above its final value, and CAL caught G2 24 mV past its working point, so VREF climbed during the search. It was not kept. It would need a floor nearer 1.0 of the working current at ff_hot.
 
 The release now comes 0.3 to 0.9 us before CAL rises (0.34 us at ss_hot_low). When CAL rose, VREF was between 34 mV below (ss_hot_low) and 46 mV above (ff_hot) its final value, and it moved by at most 39 mV (ff_cold_high) while CAL held G2, against the fall from 1.182 to 1.069 V at ff_hot on 49dde4e (doc/failures/cal-hold-droop-hot.md). In the probed deck on e73b9b0, G2 stayed 0.377 V below VDDA through that CAL, 24 mV short of its working point, so the fall was the core settling to the current held at the end of the start-up transient and not a drift of G2.
 
