@@ -130,11 +130,11 @@ Attempt 16 is commit 423c82e, and later commits change only comments and documen
 | ff_rc_high | 1.2008 V | 21.73 | 1.2008 V | 32 | 1.302 V |
 | ff_hot_low | 1.2343 V | 19.10 | 1.1975 V | 32 | 1.328 V |
 
-On the same commit the other benches of the block gave the figures below (`signoff sim`, leaves extracted). The powerdown bench was not run at tt, nor the wake_slow bench.
+On the same commit the other benches of the block gave the figures below (`signoff sim`, leaves extracted). The powerdown bench was not run at tt. The stb and psrr benches at ff_hot and ss_cold gave the same figures as the CI run of 3f83ddc (phase margin 65.2 and 63.0 deg, 75.9 and 76.0 deg, PSRR 37.4 and 37.0 dB).
 
 | Bench | tt | ff_hot | ss_cold |
 |-------|----|--------|---------|
-| wake_slow, vref_v and vref_peak_v | not run | 1.2018 V, 1.2021 V | 1.2012 V, 1.2016 V |
+| wake_slow, vref_v and vref_peak_v | 1.2028 V, 1.2032 V | 1.2018 V, 1.2021 V | 1.2012 V, 1.2016 V |
 | enwake, wake_us at EN low 2 us and 20 us | 11.04, 12.07 us | 16.25, 16.76 us | 14.09, 17.26 us |
 | enwake, vref_v | 1.2028 V | 1.1998 V | 1.1993 V |
 | detect, supok_up_v and done_refires | 1.5347 V, 0 | 1.5235 V, 0 | 1.5368 V, 0 |
