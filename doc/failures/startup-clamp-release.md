@@ -130,7 +130,7 @@ Attempt 16 is commit 423c82e, and later commits change only comments and documen
 | ff_rc_high | 1.2008 V | 21.73 | 1.2008 V | 32 | 1.302 V |
 | ff_hot_low | 1.2343 V | 19.10 | 1.1975 V | 32 | 1.328 V |
 
-On the same commit the other benches of the block gave the figures below (`signoff sim`, leaves extracted). The powerdown bench was not run at tt. The stb and psrr benches at ff_hot and ss_cold gave the same figures as the CI run of 3f83ddc (phase margin 65.2 and 63.0 deg, 75.9 and 76.0 deg, PSRR 37.4 and 37.0 dB).
+On the same commit the other benches of the block gave the figures below (`signoff sim`, leaves extracted). The powerdown bench was not run at tt. The stb and psrr benches at ff_hot and ss_cold gave phase margins of 65.2 and 63.0 deg and 75.9 and 76.0 deg, as in the CI run of 3f83ddc, and PSRR of 37.4 and 37.0 dB, 0.1 dB above it.
 
 | Bench | tt | ff_hot | ss_cold |
 |-------|----|--------|---------|
