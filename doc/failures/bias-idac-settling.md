@@ -47,3 +47,7 @@ The enwake bench on the schematic, on commit 381c3d8, gives the figures below fo
 ## Open
 
 At ff_hot IDAC is still several mV below its final value when CAL rises. The DAC diode there works at a Vsg near 0.21 V, deep in weak inversion, and with about 14 pF on IDAC it recovers from below with a time constant near 2 us. Every boost that reaches the target in time at ss_cold pulls IDAC 200 mV or more below it at ff_hot. A boost that stops when the diode current reaches a fraction of its working value, sensed by a DAC-unit copy on IDAC, would remove the dip. A shorter timer helps ff_hot only a little and leaves IDAC tens of mV high at ss_cold (attempt 3). The row holds at every corner, but at ff_hot the search still runs on a reference that is settling by several mV.
+
+## After the 32-clock settle
+
+With the settle before CAL at 32 clocks, the enwake bench (`signoff sim signoff/hantrim.toml enwake --corner tt,ss_cold,ff_hot` on 977ff53, leaves extracted) reads IDAC within 0.96 mV of its final value when CAL rises, at both EN-low times and every corner (idac_err_mv from -0.964 at ff_hot to 0.237 at tt). The search no longer runs on a settling DAC reference.

@@ -98,3 +98,13 @@ The psrr bench gave 28.0 dB at ff_hot_low and 30.0 dB at ss_rc_low. The cmp benc
 ## Supply-good detector
 
 The supply-good threshold at tt sits close to a race. In the threshold run of the detect bench VDDA stays at 1.35 V from 5 to 10 us. DONE rises near 10 us while VBG is still about 1.11 V and rising, so TS (0.80 of VDDA, 1.08 V) is above the filtered VBG for about 1 us and SUPOK pulses high. Attempt 4 slowed the rise of VBG after DONE (1.142 V at 10.5 us, against 1.205 V on e73b9b0), attempts 4 and 5 both read 1.35 V, and the present design reads 1.551 V. The same race is the likely cause of the 1.350 V reading at ff_rc_high. With Cfs in hantrim_startup raised from 1 pF to 2 pF (w=31 l=31) in a copy of the netlist, the detect bench read 1.553 V at tt with attempt 4 and with attempt 5, 1.552 V at ff_rc_high with attempt 4, and the wake at ss_cold gave valid_us 23.98 with attempt 5 (24.73 us with attempt 4). This change is proposed for hantrim_startup, which was not edited.
+
+## With the new start-up floor and the larger core arrays
+
+On 977ff53, which merges this repair with the beta-multiplier floor of hantrim_startup and the enlarged pnp and resistor arrays, the wake bench (`signoff sim signoff/hantrim.toml wake --corner tt,ss_cold,ff_hot`, leaves extracted) gave the figures below. The Cfs change proposed above was not made, and the detect bench on the same commit read supok_up_v at 1.537, 1.536 and 1.520 V at tt, ss_cold and ff_hot.
+
+| Corner | VREF when CAL rises | Lowest VREF during CAL | Final VREF | valid_us |
+|--------|--------------------|------------------------|------------|----------|
+| tt | 1.2003 V | 1.1997 V | 1.2021 V | 19.85 |
+| ss_cold | 1.1972 V | 1.1972 V | 1.2014 V | 23.23 |
+| ff_hot | 1.1973 V | 1.1918 V | 1.1969 V | 16.73 |

@@ -152,3 +152,9 @@ The release now comes 0.3 to 0.9 us before CAL rises (0.34 us at ss_hot_low). Wh
 ## Settle after READY
 
 The FSM waited 16 clocks after READY with the loop closed, so the hold capacitor would capture G2 at its working point after the overshoot of the first build. The wait is now 8 clocks (SETTLE_LAST in rtl/hantrim_cal.sv), which brings VALID 1 us earlier. The wake bench on the schematic then gave VALID at 21.35, 24.60 and 19.10 us at tt, ss_cold and ff_hot, VREF within 0.21 mV of its final value when VALID rose, codes 32, 31 and 31, and the EN wake at ss_cold 1.2012 V at code 31 for both EN-low times (`signoff sim`, commit after c51a2c9 with this change). The shorter wait does not leave the loop settled everywhere when CAL rises: at ff_hot VREF is still 17 mV below its final value then, and at ss_hot_low it is still 127 mV above it (doc/failures/cal-hold-droop-hot.md).
+
+The settle is now 32 clocks and the hold after CAL 32 clocks (doc/failures/cal-hold-droop-hot.md), so the loop is settled when CAL rises at every corner run.
+
+## On the merged design
+
+On 977ff53 (this floor, the hold repair of hantrim_opamp and the enlarged pnp and resistor arrays, leaves extracted) the wake bench gave a peak of 1.2067, 1.2359 and 1.2327 V at tt, ss_cold and ff_hot, with VALID at 19.85, 23.23 and 16.73 us.
