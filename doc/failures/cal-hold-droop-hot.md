@@ -101,7 +101,7 @@ The supply-good threshold at tt sits close to a race. In the threshold run of th
 
 ## With the new start-up floor and the larger core arrays
 
-On 977ff53, which merges this repair with the beta-multiplier floor of hantrim_startup and the enlarged pnp and resistor arrays, the wake bench (`signoff sim signoff/hantrim.toml wake --corner tt,ss_cold,ff_hot`, leaves extracted) gave the figures below. The Cfs change proposed above was not made, and the detect bench on the same commit read supok_up_v at 1.537, 1.536 and 1.520 V at tt, ss_cold and ff_hot.
+On 977ff53, which merges this repair with the beta-multiplier floor of hantrim_startup and the enlarged pnp and resistor arrays, the wake bench (`signoff sim signoff/hantrim.toml wake --corner tt,ss_cold,ff_hot`, leaves extracted) gave the figures below. The Cfs change proposed above was not made, and the detect bench on the same commit read supok_up_v at 1.534, 1.537 and 1.520 V at tt, ss_cold and ff_hot.
 
 | Corner | VREF when CAL rises | Lowest VREF during CAL | Final VREF | valid_us |
 |--------|--------------------|------------------------|------------|----------|
