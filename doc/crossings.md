@@ -60,18 +60,34 @@ The figures below come from one run of `make crossings` (`signoff sim -j 2 --out
 | cmp_plus_1lsb_ripple | cmp.cmp_p1_noisy | 1 | 1 | 1 | 1 | 1 | 1 |
 | cmp_minus_1lsb_ripple | cmp.cmp_m1_noisy | 0 | 1 (missed) | 0 | 0 | 1 (missed) | 1 (missed) |
 
+### Repeat on the present design
+
+The wake, detect and psrr benches were run again at the five crossings after the start-up floor became a beta multiplier, the calibration hold was repaired and the pnp and resistor arrays were enlarged (`signoff sim -j 3 --out build/signoff/xw sweeps/hantrim_crossings.toml wake detect psrr --corner ss_hot_low,ff_cold_high,ss_rc_low,ff_rc_high,ff_hot_low` on commit 977ff53, whose circuits and benches equal those of ca15085, leaves extracted). The other benches of the table above were not run again.
+
+| Row | Figure | Limit | ss_hot_low | ff_cold_high | ss_rc_low | ff_rc_high | ff_hot_low |
+|-----|--------|-------|-----------|--------------|-----------|------------|------------|
+| function | wake.vref_v | 1.176 to 1.224 V | 1.1992 V | 1.1993 V | 1.2020 V | 1.2022 V | 1.1988 V |
+| wake_time | wake.wake_us | at most 25 us | 17.3 us | 16.0 us | 16.6 us | 17.9 us | 14.7 us |
+| valid_after_settling | wake.valid_err_mv | at most 1 mV | 0.202 mV | 0.033 mV | 0.037 mV | 0.159 mV | 0.283 mV |
+| valid_time | wake.valid_us | at most 25 us | 19.5 us | 18.9 us | 19.4 us | 20.4 us | 17.1 us |
+| wake_peak (not a row of this configuration) | wake.vref_peak_v | at most 1.26 V | 1.201 V | 1.235 V | 1.279 V (missed) | 1.204 V | 1.208 V |
+| (none) | wake.trim_code | | 31 | 31 | 31 | 31 | 30 |
+| psrr | psrr.psrr_db | at least 25 dB | 36.0 dB | 31.6 dB | 30.4 dB | 41.0 dB | 28.4 dB |
+| supok_threshold | detect.supok_up_v | 1.50 to 1.60 V | 1.350 V (missed) | 1.533 V | 1.530 V | 1.350 V (missed) | 1.520 V |
+| detector_refire | detect.done_refires | 0 | 0 | 0 | 0 | 0 | 0 |
+
 ## 4. Blocks at the crossings
 
 The whole macro wakes, calibrates and settles at every crossing, and the loop, the supply rejection, the balanced inputs, the start-up at a fixed code and the power-down meet every row there. The blocks that miss a row are listed below. No circuit was changed for these runs.
 
 | Block | Crossing | Row missed | Figure | Also missed at the corners of CI |
 |-------|----------|------------|--------|----------------------------------|
-| start-up floor | every crossing | wake_peak | 1.276 to 1.461 V | yes, at ff_hot (1.350 V) |
-| supply-good detector | ff_rc_high | supok_threshold | 1.350 V | no (1.545 to 1.551 V) |
-| trim DAC | every crossing | trim_range | 4.62 to 4.98 mV | yes, out of reach with six bits |
-| comparator | ss_hot_low, ff_rc_high, ff_hot_low | cmp_minus_1lsb_ripple | 1 | yes |
+| start-up floor | ss_rc_low (present design) | wake_peak | 1.279 V | no |
+| supply-good detector | ss_hot_low and ff_rc_high (present design) | supok_threshold | 1.350 V | no (1.520 to 1.537 V) |
+| trim DAC | every crossing (7edd16f) | trim_range | 4.62 to 4.98 mV | yes, out of reach with six bits |
+| comparator | ss_hot_low, ff_rc_high, ff_hot_low (7edd16f) | cmp_minus_1lsb_ripple | 1 | yes |
 
-The psrr misses of the first build at ss_rc_low and ff_hot_low are gone since the filter on the cascode gate bias (doc/failures/psrr-crossings.md), and the trim step holds at every crossing with the flat-step reference. The start-up floor current follows VDDA and the resistor corner, so the peak of VREF during the 5 us wake is highest at ss_hot_low, where the floor current is lowest and the first stage pulls G2 below it (doc/failures/startup-clamp-release.md). At ff_rc_high the detect bench reads SUPOK rising at 1.350 V, below the 1.50 V needed for an accurate search, although the wake calibrates to code 32 with VREF at 1.2008 V there. The cause has not been found yet. Each miss stands as a row in signoff/pending.
+The psrr misses of the first build at ss_rc_low and ff_hot_low are gone since the filter on the cascode gate bias (doc/failures/psrr-crossings.md), and the trim step holds at every crossing with the flat-step reference. With the beta-multiplier floor the peak of VREF during the 5 us wake stays under 1.26 V at four crossings. At ss_rc_low it reaches 1.279 V before DONE, because the first stage pulls G2 below the floor through the tie (doc/failures/startup-clamp-release.md). At ss_hot_low and ff_rc_high the detect bench reads SUPOK rising at 1.350 V. With VDDA held at 1.35 V, DONE rises while VBG is still below the supply-good tap, and the filter on VBG keeps the comparator reading a good supply long enough to pass the SUPOK filter (doc/failures/startup-supok-vbg-sag.md). The wake still calibrates there, to code 31 with VREF within 2.3 mV of 1.200 V. Each miss stands as a row in signoff/pending.
 
 ## 5. Calibrated wake under 1 GHz injection
 
