@@ -102,7 +102,7 @@ A second reading of the plan raised five cases. The table gives what each one sh
    * - 4
      - VALID had no defined timing.
      - yes
-     - VALID rises 72 clocks after CAL falls.
+     - VALID rises 72 clocks after CAL falls. This became 32 clocks when the settle before CAL grew from 8 to 32 clocks, because the loop now closes at its working point (doc/failures/cal-hold-droop-hot.md).
      - valid_after_settling, valid_time (wake)
    * - 5
      - A wake by EN at a constant supply could start from a stale READY.
@@ -132,7 +132,7 @@ The first build (every analog block as transistors at the three corners, schemat
    * - 11
      - The G2 pull-down held MP_OUT at full drive until the filtered DONE, so VREF peaked at 1.528 V at tt during the 5 us wake.
      - risks every block fed from VREF
-     - The pull-down became a floor: while the start-up is active, G2 is tied to a diode of two MP_OUT replica units fed through a res_high_po sink, so MP_OUT runs near its working current. Released at the unfiltered core-alive sense, the floor still let VREF peak at 1.268 V at tt, because the first stage then pulls G2 below its working point, so the floor is held until DONE and cut after it (doc/failures/startup-clamp-release.md). The FSM now settles for 8 clocks after READY instead of 16, which keeps VALID inside 25 us at ss_cold. The peak holds at tt and ss_cold and misses at ff_hot, where the floor current, which follows VDDA, is above the working current (pending).
+     - The pull-down became a floor: while the start-up is active, G2 is tied to a diode of two MP_OUT replica units, so MP_OUT runs near its working current. Its current first came from a res_high_po sink and followed VDDA, which left VREF at 1.350 V at ff_hot. It now comes from a beta multiplier over res_high_po, the core-alive sense leaks less when hot, and the floor is released 1.2 to 2.4 us after DONE (doc/failures/startup-clamp-release.md, seventeen attempts). A hold capacitor that reaches G2 through a series resistor, switch dummies and a 32-clock settle keep VREF within 5.5 mV while CAL holds G2 (doc/failures/cal-hold-droop-hot.md). The peak holds at every corner (1.207, 1.236 and 1.233 V at tt, ss_cold and ff_hot on 977ff53) and misses only at the ss_rc_low crossing (1.279 V, pending).
      - wake_peak (wake), wake_slow_peak (wake_slow), with startup, wake_time, valid_time, wake_by_enable and detector_refire
    * - 12
      - The DAC unit was a copy of the tail, so the input-referred step was PTAT (72 to 93 uV).
@@ -183,7 +183,7 @@ The first build (every analog block as transistors at the three corners, schemat
 5. Core arrays enlarged for mismatch
 ------------------------------------
 
-The drawn pnp and resistor arrays missed their lines of the mismatch budget (0.144 % against 0.13 % and 0.077 % against 0.06 %, extracted), because the kit draws its mismatch per unit. Q1 became four units against 32 Q2 units in a 10x10 array, and each Rb two parallel strings of 66 units. Before the merge the change was worked through against the plan's cases with the runs below, made with ``signoff sim`` on the merged worktree, hantrim_pnp, hantrim_res and hantrim_pair extracted and the other blocks on the schematic.
+The drawn pnp and resistor arrays missed their lines of the mismatch budget (0.144 % against 0.13 % and 0.077 % against 0.06 %, extracted), because the kit draws its mismatch per unit. Q1 became four units against 32 Q2 units in a 10x10 array, and each Rb two parallel strings of 66 units. The change was worked through against the plan's cases before the merge. The VREF figures of case 21 come from ``signoff sim`` of the psrr bench on schematic copies of e73b9b0 that differ only in the arrays, and the tc figures from the tc bench on c6d33d0 with hantrim_pnp, hantrim_res and hantrim_pair extracted.
 
 .. list-table::
    :header-rows: 1
