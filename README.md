@@ -101,7 +101,7 @@ The three drawn leaves each have a configuration of kind analog, run in the same
 
 The kit draws its mismatch per unit, so both mismatch rows were met by area. Q1 is four units against 32 Q2 units in a 10x10 array (doc/failures/pnp-ratio-mismatch.md), and each Rb is two parallel strings of 66 units (doc/failures/res-branch-mismatch.md). With Q1 at a quarter of the current density, Ra grew from 25 to 29 units to keep the zero-TC point (doc/design_review.rst, Section 5).
 
-Two records run outside CI. The calibrated wake under 150 mV at 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) shifted VREF by 0.028 %, 0.0025 % and 0.033 % at tt, ss_cold and ff_hot against a quiet wake, with the leaves extracted and Gear integration, on commit ace5e3c. That commit predates the start-up floor, the flat-step DAC reference, the hold repair and the enlarged arrays, and the run on ca15085 had not finished when this page was written. The crossing runs are recorded in doc/crossings.md. The first full run (`make crossings` on commit 7edd16f, circuits of 3f83ddc, leaves extracted) met function, wake time, VALID, power-down, psrr, stability, start-up, balance, trim step and the quiet comparator rows at every crossing. The wake, detect and psrr benches were repeated at the crossings on the present design (977ff53, circuits equal to ca15085). VREF now peaks above 1.26 V only at ss_rc_low (1.279 V), SUPOK rises at 1.350 V at ss_hot_low and ff_rc_high, and psrr is 28.4 dB or more. trim_range and the comparator's -1 step under ripple missed at the crossings in the first run. Each miss is listed in signoff/pending.
+Two records run outside CI. The calibrated wake under 150 mV at 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) shifted VREF by 0.028 %, 0.0025 % and 0.033 % at tt, ss_cold and ff_hot against a quiet wake, with the leaves extracted and Gear integration, on commit ace5e3c. That commit predates the start-up floor, the flat-step DAC reference, the hold repair and the enlarged arrays, and a run on ca15085 was stopped after 95 minutes, before any corner had finished, so it gave no figure. The crossing runs are recorded in doc/crossings.md. The first full run (`make crossings` on commit 7edd16f, circuits of 3f83ddc, leaves extracted) met function, wake time, VALID, power-down, psrr, stability, start-up, balance, trim step and the quiet comparator rows at every crossing. The wake, detect and psrr benches were repeated at the crossings on the present design (977ff53, circuits equal to ca15085). VREF now peaks above 1.26 V only at ss_rc_low (1.279 V), SUPOK rises at 1.350 V at ss_hot_low and ff_rc_high, and psrr is 28.4 dB or more. trim_range and the comparator's -1 step under ripple missed at the crossings in the first run. Each miss is listed in signoff/pending.
 
 The wake transient at tt is shown below (wake bench, leaves extracted, from the CI run above, drawn by doc/plots/plot_wake.py). It shows the start-up, where VREF peaks at 1.207 V with VDDA already at 1.8 V, the six decisions while CAL holds G2, and the settling after CAL falls.
 
