@@ -87,7 +87,7 @@ A second reading of the plan raised five cases. The table gives what each one sh
    * - 1
      - Supply ripple during the search can move decisions by several steps.
      - yes
-     - Filtering the comparator's supplies was not enough, because G1 couples to VDDA through the mirror. The replica, the comparator's gain stage and G1's wiring are now all referred to VDDA (G1 is routed over a VDDA n-well, a layout rule of hantrim_opamp and hantrim_cmp), and the comparator's sinks take VBN through an RC filter. With 150 mV on VDDA through the whole wake, VREF moves from the quiet wake's value by at most 0.181 % at 10 and 100 MHz over the three corners, at most one code from the quiet wake (wake_noisy in the CI run of 3f83ddc), and by at most 0.033 % at 1 GHz (make wake-noisy-1g on ace5e3c), against a limit of 1 %. The comparator driven through the real first stage still misreads one step at some ripple phases (cmp bench), which stays pending (doc/failures/cmp-ripple-first-stage-charge.md).
+     - Filtering the comparator's supplies was not enough, because G1 couples to VDDA through the mirror. The replica, the comparator's gain stage and G1's wiring are now all referred to VDDA (G1 is routed over a VDDA n-well, a layout rule of hantrim_opamp and hantrim_cmp), and the comparator's sinks take VBN through an RC filter. With 150 mV on VDDA through the whole wake, VREF moves from the quiet wake's value by at most 0.337 % at 10 and 100 MHz over the three corners, at most two codes from the quiet wake (29 against 31 at ff_hot and 10 MHz, wake_noisy in the CI run of ca15085; 0.181 % and one code in the CI run of 3f83ddc), and by at most 0.033 % at 1 GHz (make wake-noisy-1g on ace5e3c), against a limit of 1 %. The comparator driven through the real first stage still misreads one step at some ripple phases (cmp bench), which stays pending (doc/failures/cmp-ripple-first-stage-charge.md).
      - wake_under_injection (wake_noisy at 10 and 100 MHz, every corner), cmp_plus_1lsb_ripple and cmp_minus_1lsb_ripple (cmp), make wake-noisy-1g
    * - 2
      - The slow mirror diode node carries half of every DAC step, so a search bit can be kept wrongly.

@@ -87,7 +87,7 @@ The project's own rows are checks taken from the design review. Their figures fr
 | cmp_plus_1lsb_ripple | cmp.cmp_p1_noisy | 1 | 1 | 0 (open) | 1 |
 | cmp_minus_1lsb_ripple | cmp.cmp_m1_noisy | 0 | 1 (open) | 0 | 1 (open) |
 
-The calibrated code of the 30 mismatch samples of the trim bench at tt has a mean of 29.3 and a sample standard deviation of 5.7 codes. The cmp bench drives the comparator through the real first stage with the offset placed at the pair. Its quiet threshold is -0.47, +0.47 and -0.97 step at tt, ss_cold and ff_hot. Under 150 mV at 10 MHz it misreads a step at some ripple phases, from ripple charge that the first stage puts on G1 (doc/failures/cmp-ripple-first-stage-charge.md). In the calibrated wake under the same ripple this costs at most one code.
+The calibrated code of the 30 mismatch samples of the trim bench at tt has a mean of 29.3 and a sample standard deviation of 5.7 codes. The cmp bench drives the comparator through the real first stage with the offset placed at the pair. Its quiet threshold is -0.47, +0.47 and -0.97 step at tt, ss_cold and ff_hot. Under 150 mV at 10 MHz it misreads a step at some ripple phases, from ripple charge that the first stage puts on G1 (doc/failures/cmp-ripple-first-stage-charge.md). In the calibrated wake under the same ripple this costs up to two codes: at ff_hot and 10 MHz the search ends at code 29 against 31 in the quiet wake, and VREF moves by 0.337 % (wake_noisy, same CI run), inside the 1 % limit.
 
 The start-up floor on G2 takes its current from a beta multiplier that does not follow VDDA, and it is released 1.2 to 2.4 us after DONE (doc/failures/startup-clamp-release.md). The hold capacitor reaches G2 through a series resistor, dummies cancel the charge of the G1 to G2 switch, and the FSM settles 32 clocks before CAL and holds 32 clocks after it, so VREF stays within 5.2 mV of its final value while CAL holds G2 (doc/failures/cal-hold-droop-hot.md). trim_range is out of reach with six bits, as doc/design_review.rst Section 3 explains, and its three attempts are in doc/failures/trim-range-window.md. The planted fault miller_switch_phase was caught by the stability row.
 
