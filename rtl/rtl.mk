@@ -13,7 +13,7 @@ SYNTH_SCRIPT  := read_slang $(RTL_SOURCES); synth -top hantrim_logic; \
                  tee -o $(RTL_LOG_DIR)/stat.txt stat; check -assert; \
                  select -assert-none $(LATCH_CELLS)
 
-.PHONY: cosim lint-rtl rtl-tools
+.PHONY: cosim lint-rtl rtl-tools fsm
 
 rtl-tools:
 	@command -v verilator >/dev/null 2>&1 || { echo "rtl.mk: error: verilator is not on PATH" >&2; exit 1; }
@@ -42,6 +42,28 @@ lint-rtl: | rtl-tools
 	mkdir -p $(RTL_LOG_DIR)
 	verilator --lint-only -Wall --top-module hantrim_logic $(RTL_SOURCES)
 	verilator --lint-only -Wall --top-module hantrim_logic_cosim $(COSIM_SOURCES)
+	verilator --lint-only -Wall --timing --top-module hantrim_cmp_model model/hantrim_cmp_model.sv
 	yosys -q -l $(RTL_LOG_DIR)/synth.log -p '$(SYNTH_SCRIPT)' \
 		|| { echo "rtl.mk: error: synthesis check failed, latch or netlist problem (log: $(RTL_LOG_DIR)/synth.log)" >&2; exit 1; }
 	@cat $(RTL_LOG_DIR)/stat.txt
+
+# ------------------------------------------------------------ Icarus benches
+
+# The model's timescale is inherited by the RTL, which has no delays, so the
+# inheritance warning is turned off. vvp returns 1 on $fatal, and each log
+# is printed whether the run passed or not.
+FSM_DIR     ?= build/fsm
+FSM_MODEL   := model/hantrim_cmp_model.sv
+FSM_BENCHES := hantrim_fsm_tb hantrim_reset_tb
+
+fsm: $(FSM_BENCHES:%=$(FSM_DIR)/%.vvp)
+	@for bench in $(FSM_BENCHES); do \
+		vvp -n $(FSM_DIR)/$$bench.vvp >$(FSM_DIR)/$$bench.log 2>&1; status=$$?; \
+		cat $(FSM_DIR)/$$bench.log; \
+		test $$status -eq 0 || { echo "rtl.mk: error: $$bench stopped with status $$status (log: $(FSM_DIR)/$$bench.log)" >&2; exit 1; }; \
+	done
+
+$(FSM_DIR)/%.vvp: benches/%.sv $(FSM_MODEL) $(RTL_SOURCES) rtl/rtl.mk
+	@command -v iverilog >/dev/null 2>&1 || { echo "rtl.mk: error: iverilog is not on PATH" >&2; exit 1; }
+	@mkdir -p $(FSM_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(FSM_MODEL) $< $(RTL_SOURCES)
