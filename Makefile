@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check-tools wake test unit signoff layout netlists plots layout-plots clean crossings wake-noisy-1g
+.PHONY: all check-tools wake flow test unit signoff layout netlists plots layout-plots clean crossings wake-noisy-1g
 
 all: cosim
 
@@ -35,6 +35,10 @@ build/layout/%.gds: layout/%.tcl | check-tools
 # ------------------------------------------------------------ main simulation
 wake: check-tools cosim
 	signoff sim signoff/hantrim.toml wake --corner tt
+
+# ------------------------------------------------------------ logic flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # ------------------------------------------------------------ runs outside CI
 # Both write signoff's output beside their run folder and keep its exit
