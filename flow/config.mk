@@ -15,6 +15,10 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/hantrim_cal.sv $(PROJECT_ROOT)/rtl/hantrim_logic.sv
 export SDC_FILE           = $(FLOW_DIR)/hantrim_logic.sdc
 
+# ORFS takes ABC's target from the SDC by a text pattern that misses a Tcl
+# variable, and in the SDC's unit, so it is given here in ps.
+export ABC_CLOCK_PERIOD_IN_PS = 125000
+
 # ------------------------------------------------------------ corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib

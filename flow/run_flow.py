@@ -129,8 +129,7 @@ def timing(logs, reports):
         by_corner[corner] = {
             "setup":    min(worst[corner, "max_delay"], worst[corner, "recovery"]),
             "hold":     min(worst[corner, "min_delay"], worst[corner, "removal"]),
-            "recovery": worst[corner, "recovery"],
-            "removal":  worst[corner, "removal"],
+            **{check: worst[corner, check] for check in CHECKS},
         }
 
     # The flow's own worst slack must agree with the corner table.
@@ -164,9 +163,9 @@ def main():
                      reports / "5_route_drc.rpt", logs / "6_report.json"):
             shutil.copy(path, run_dir)
 
-    print("corner  setup_ns  hold_ns  recovery_ns  removal_ns")
+    print("corner  max_delay_ns  min_delay_ns  recovery_ns  removal_ns")
     for corner, values in by_corner.items():
-        print(f"{corner:<6}  {values['setup']:8.4f}  {values['hold']:7.4f}  "
+        print(f"{corner:<6}  {values['max_delay']:12.4f}  {values['min_delay']:12.4f}  "
               f"{values['recovery']:11.4f}  {values['removal']:10.4f}")
     print(f"cells {cells} (taps and buffers included), area {area:.1f} um2")
 
