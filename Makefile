@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check-tools wake flow test unit signoff layout netlists plots layout-plots clean crossings wake-noisy-1g
+.PHONY: all check-tools wake model model-plots flow test unit signoff layout netlists plots layout-plots clean crossings wake-noisy-1g
 
 all: cosim
 
@@ -13,7 +13,7 @@ all: cosim
 check-tools:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set; point it at the folder that holds sky130A" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "error: no sky130A models under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; }
-	@for tool in ngspice verilator magic signoff; do \
+	@for tool in ngspice verilator iverilog vvp yosys openroad magic signoff; do \
 		command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not on PATH; Hantrim needs it to draw, simulate and sign off" >&2; exit 1; }; \
 	done
 
@@ -35,6 +35,18 @@ build/layout/%.gds: layout/%.tcl | check-tools
 # ------------------------------------------------------------ main simulation
 wake: check-tools cosim
 	signoff sim signoff/hantrim.toml wake --corner tt
+
+# ------------------------------------------------------------ model
+# The model bench fits the real-number model at a corner and compares it
+# with the macro. Its records and the tc bench's points make two plots.
+MODEL_SPEC ?= build/signoff/hantrim/spec
+MODEL_RUN  ?=
+
+model: check-tools cosim layout
+	signoff sim signoff/hantrim.toml model --corner tt
+
+model-plots:
+	$(PYTHON) doc/plots/plot_model.py $(MODEL_SPEC) --out doc/plots --run "$(MODEL_RUN)"
 
 # ------------------------------------------------------------ logic flow
 flow:

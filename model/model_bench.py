@@ -6,8 +6,8 @@
 
 Run by signoff as the command of the model bench, from the project root,
 with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP and
-SIGNOFF_VDD set. With --records it also writes VREF against code and
-against temperature from the model into the run folder.
+SIGNOFF_VDD set. It also writes VREF against code and against temperature
+from the model into the run folder, for the datasheet.
 """
 
 import argparse
@@ -25,6 +25,7 @@ KELVIN = 273.15
 AREA_RATIO = 8.0
 FIT_TEMPERATURES = [-20.0, 0.0, 30.0, 60.0, 110.0]
 COMPARE_CODES = [0, 32, 63]
+RECORD_TEMPERATURES = [-20.0 + 10.0 * step for step in range(14)]
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -305,25 +306,42 @@ def characterise(env):
     return params, figures, transistor, code
 
 
+def write_records(workdir, fixed, search, transistor):
+    """VREF against code and against temperature, for the datasheet."""
+    with open(os.path.join(workdir, "model_vref_code.csv"), "w") as out:
+        out.write("code,vref_model_v,vref_transistor_v\n")
+        for _, _, code, vref in fixed:
+            known = transistor.get(code)
+            out.write("%d,%.7f,%s\n" % (code, vref, "" if known is None else "%.7f" % known))
+    with open(os.path.join(workdir, "model_vref_temperature.csv"), "w") as out:
+        out.write("temperature_c,code,vref_model_v,valid_model_us\n")
+        for celsius, _, code, vref, valid_model, _ in search:
+            out.write("%.1f,%d,%.7f,%.3f\n" % (celsius, code, vref, valid_model))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--records", action="store_true",
-                        help="also write VREF against code and temperature from the model")
-    args = parser.parse_args()
+    parser.parse_args()
 
     try:
         env = environment()
         params, figures, transistor, code = characterise(env)
         celsius = float(env["SIGNOFF_TEMP"])
         supply = float(env["SIGNOFF_VDD"])
-        codes = sorted(transistor)
-        points = [(0, celsius, supply, c) for c in codes] + [(1, celsius, supply, 0)]
+
+        # every code at the corner, the search at the corner, then the
+        # search at each record temperature
+        points = [(0, celsius, supply, c) for c in range(64)]
+        points += [(1, celsius, supply, 0)]
+        points += [(1, t, supply, 0) for t in RECORD_TEMPERATURES]
         fixed, search = run_model(params, points, env["SIGNOFF_DIR"])
+        write_records(env["SIGNOFF_DIR"], fixed, search[1:], transistor)
     except BenchError as error:
         print("model bench: error: %s" % error, file=sys.stderr)
         return 1
 
     model = {c: v for _, _, c, v in fixed}
+    codes = sorted(transistor)
     errors = {c: abs(model[c] - transistor[c]) * 1e3 for c in codes}
     figures["code_model"] = search[0][2]
     figures["valid_model_us"] = search[0][4]
