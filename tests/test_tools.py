@@ -10,7 +10,7 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MAKE = shutil.which("make")
-TOOLS = ("ngspice", "verilator", "magic", "signoff")
+TOOLS = ("ngspice", "verilator", "iverilog", "vvp", "yosys", "openroad", "magic", "signoff")
 
 
 def check_tools(environment):
