@@ -100,5 +100,12 @@ if $failed = 0
 else
   echo "noise: a check failed, so no figure is printed"
 end
+
+* ------------------------------------------------------------ spectrum for the datasheet
+* A second sweep without a summary point leaves its spectrum in the plot
+* before the current one.
+noise v(vref) vdda dec 10 0.1 10meg
+setplot previous
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end

@@ -32,5 +32,9 @@ let gain_db = db(v(vref)/v(vdda))
 meas ac ripple_db find gain_db at=1e6
 let psrr_db = -ripple_db
 echo "psrr_db = $&psrr_db"
+
+* ------------------------------------------------------------ curve for the datasheet
+let psrr_curve_db = -gain_db
+wrdata psrr_curve.txt psrr_curve_db
 .endc
 .end
