@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check-tools wake test unit signoff layout netlists plots layout-plots clean crossings wake-noisy-1g
+.PHONY: all check-tools wake test unit signoff layout netlists plots datasheet-plots layout-plots clean crossings wake-noisy-1g
 
 all: cosim
 
@@ -87,6 +87,34 @@ netlists:
 
 plots:
 	$(PYTHON) doc/plots/plot_wake.py build/signoff/hantrim.sim.wake/spec/wake/tt/wake_waveforms.txt doc/plots/wake_tt.png
+
+# The datasheet's table and curves come from one signoff output folder, by
+# default the last whole run. The tc, psrr, noise and zout curves may come
+# from other folders (DATASHEET_CURVES), each holding a bench and corner once.
+# The labels name the runs in the table and in every figure.
+DATASHEET_RUN    ?= build/signoff/hantrim
+DATASHEET_LABEL  ?= signoff run in $(DATASHEET_RUN) on $(shell git rev-parse --short HEAD)
+DATASHEET_CURVES ?= $(DATASHEET_RUN)
+CURVES_LABEL     ?= $(DATASHEET_LABEL)
+CURVE_RUNS        = $(foreach run,$(DATASHEET_CURVES),--run $(run))
+CURVE             = $(PYTHON) doc/plots/plot_curves.py
+
+datasheet-plots:
+	$(PYTHON) doc/plots/datasheet_table.py $(DATASHEET_RUN)/spec/values.csv doc/datasheet.md \
+		--run "$(DATASHEET_LABEL)"
+	$(CURVE) tc doc/plots/datasheet_tc.png $(CURVE_RUNS) --title "Calibrated VREF against temperature" \
+		--label "tc bench, $(CURVES_LABEL), leaves extracted"
+	$(CURVE) psrr doc/plots/datasheet_psrr.png $(CURVE_RUNS) --title "PSRR, VDDA to VREF, 10 pF, code 32" \
+		--label "psrr bench, $(CURVES_LABEL), leaves extracted"
+	$(CURVE) noise doc/plots/datasheet_noise.png $(CURVE_RUNS) --title "VREF noise density, code 32" \
+		--label "noise bench, $(CURVES_LABEL), leaves extracted"
+	$(CURVE) zout doc/plots/datasheet_zout.png $(CURVE_RUNS) --title "VREF output impedance, 10 pF, code 32" \
+		--label "zout bench, $(CURVES_LABEL), leaves extracted"
+	$(CURVE) emi doc/plots/datasheet_emi.png --values $(DATASHEET_RUN)/spec/values.csv \
+		--title "VREF shift under 150 mV on VDDA at 1.8 V" \
+		--label "emi bench, $(DATASHEET_LABEL), leaves extracted"
+	$(PYTHON) doc/plots/plot_wake.py $(DATASHEET_RUN)/spec/wake/tt/wake_waveforms.txt doc/plots/wake_tt.png \
+		--title "Wake at tt, wake bench, $(DATASHEET_LABEL), leaves extracted"
 
 # Layout pictures need KLayout's Python module, which PYTHON_EXE has here.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
