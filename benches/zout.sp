@@ -25,81 +25,81 @@ XCMP  vdda 0 g1 vbn rst cal cmp hantrim_cmp
 Vrst rst 0 0
 Cload vref 0 10p
 
-* Positive current sinks from VREF, negative sources into it
-Iload vref 0 dc 0 ac 1
+* ------------------------------------------------------------ load
+* Positive current sinks from VREF, negative sources into it. The loads are
+* steps of one transient from the unloaded operating point, because an
+* operating point of its own for each load lands now and then on the
+* transient-op fallback at ss_cold, which is 1.5 mV off. Each step is held
+* for 9 us, more than five loop time constants.
+Iload vref 0 dc 0 ac 1 pwl(0 0 10u 0 11u 50n 20u 50n 21u 200n 30u 200n 31u 0 40u 0
++ 41u -50n 50u -50n 51u -200n 60u -200n)
 .nodeset v(xbias.rt)=1.24 v(xbias.pg)=1.2 v(xbias.vbr)=0.63 v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=0.97 v(tapn)=0.97 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.675 v(z)=0.62
 
 .control
 * ------------------------------------------------------------ settings
 let limit_v = 1e-3
-let sweep_a = 200e-9
-let step_a  = 4e-9
+let drift_v = 50e-6
 set failed = 0
 
-* ------------------------------------------------------------ operating points
-foreach load -200n -50n 0 50n 200n
-  alter iload dc = $load
-  op
-  let vref_now = v(vref)
-  let vbg_now = v(vbg)
-  echo "zout point: load $load A, vref $&vref_now V, vbg $&vbg_now V"
-  destroy all
+* ------------------------------------------------------------ load steps
+* VREF is the mean of a microsecond at the end of each step. It is kept as
+* mV above 1 V, because a text copy holds six digits and compose reads a
+* leading minus as a subtraction.
+tran 20n 60u
+set steps = ( 0 50 200 0 -50 -200 )
+set levels = ""
+let read_end = 9.9e-6
+foreach load_na $steps
+  let read_start = read_end - 1e-6
+  meas tran vref_step avg v(vref) from=$&read_start to=$&read_end
+  let level_mv = 1e3*(vref_step - 1)
+  echo "zout point: load $load_na nA, vref $&vref_step V"
+  set levels = ( $levels $&level_mv )
+  let read_end = read_end + 10e-6
 end
+let vbg_spread_mv = 1e3*(vecmax(v(vbg)) - vecmin(v(vbg)))
+echo "zout: VBG spans $&vbg_spread_mv mV over the steps"
+destroy all
 
-* ------------------------------------------------------------ load sweep
-* Each side is read where VREF first leaves the 1 mV band around the
-* unloaded value, by linear interpolation between steps. Every step needs
-* gmin stepping, so the sweep is kept to 101 points, and it must match
-* sweep_a and step_a above.
-alter iload dc = 0
-dc iload -200n 200n 4n
-let points = length(v(vref))
-let middle = (points - 1)/2
-let load_a = -sweep_a + step_a*vector(points)
-let shift = v(vref) - v(vref)[middle]
-let span = 12
-let zout_kohm = (shift[middle - span] - shift[middle + span])/(2*span*step_a)/1e3
-if (zout_kohm le 0) or (zout_kohm gt 1e3)
-  echo "zout: no resistive output ($&zout_kohm kOhm)"
+* ------------------------------------------------------------ figures from the steps
+compose levels_mv values $levels
+let shift = 1e-3*(levels_mv - levels_mv[0])
+let return_uv = 1e6*shift[3]
+if abs(shift[3]) gt drift_v
+  echo "zout: VREF came back $&return_uv uV off after the sink steps, so it has not settled"
   set failed = 1
 end
+let zout_kohm = (shift[4] - shift[1])/100e-9/1e3
 
+* The 1 mV load of each side lies between 0 and 50 nA or between 50 and
+* 200 nA, by linear interpolation.
 let sink_na = 0
-let k = middle + 1
-while k lt points
-  if abs(shift[k]) gt limit_v
-    let under = limit_v - abs(shift[k-1])
-    let over = abs(shift[k]) - limit_v
-    let sink_na = 1e9*(load_a[k-1] + step_a*under/(under + over))
-    break
-  end
-  let k = k + 1
-end
 let source_na = 0
-let k = middle - 1
-while k ge 0
-  if abs(shift[k]) gt limit_v
-    let under = limit_v - abs(shift[k+1])
-    let over = abs(shift[k]) - limit_v
-    let source_na = -1e9*(load_a[k+1] - step_a*under/(under + over))
-    break
+if abs(shift[1]) ge limit_v
+  let sink_na = 50*limit_v/abs(shift[1])
+else
+  if abs(shift[2]) ge limit_v
+    let sink_na = 50 + 150*(limit_v - abs(shift[1]))/(abs(shift[2]) - abs(shift[1]))
   end
-  let k = k - 1
 end
-if (sink_na le 0) or (source_na le 0)
-  echo "zout: VREF stays within 1 mV up to 200 nA on one side, widen the sweep"
-  set failed = 1
+if abs(shift[4]) ge limit_v
+  let source_na = 50*limit_v/abs(shift[4])
+else
+  if abs(shift[5]) ge limit_v
+    let source_na = 50 + 150*(limit_v - abs(shift[4]))/(abs(shift[5]) - abs(shift[4]))
+  end
 end
 echo "zout: 1 mV of shift at $&sink_na nA sunk and $&source_na nA sourced"
+if (zout_kohm le 0) or (zout_kohm gt 1e3) or (sink_na le 0) or (source_na le 0)
+  echo "zout: no resistive output, or VREF within 1 mV at 200 nA on one side"
+  set failed = 1
+end
 let max_load_na = sink_na
 if source_na lt sink_na
   let max_load_na = source_na
 end
-
-* Vectors go with their plot, so the figures are kept as text
 set zout_text = "$&zout_kohm"
 set max_load_text = "$&max_load_na"
-destroy all
 
 * ------------------------------------------------------------ impedance against frequency
 alter iload dc = 0
