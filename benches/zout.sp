@@ -52,13 +52,12 @@ let read_end = 9.9e-6
 foreach load_na $steps
   let read_start = read_end - 1e-6
   meas tran vref_step avg v(vref) from=$&read_start to=$&read_end
+  meas tran vbg_step avg v(vbg) from=$&read_start to=$&read_end
   let level_mv = 1e3*(vref_step - 1)
-  echo "zout point: load $load_na nA, vref $&vref_step V"
+  echo "zout point: load $load_na nA, vref $&vref_step V, vbg $&vbg_step V"
   set levels = ( $levels $&level_mv )
   let read_end = read_end + 10e-6
 end
-let vbg_spread_mv = 1e3*(vecmax(v(vbg)) - vecmin(v(vbg)))
-echo "zout: VBG spans $&vbg_spread_mv mV over the steps"
 destroy all
 
 * ------------------------------------------------------------ figures from the steps
