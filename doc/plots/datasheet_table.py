@@ -225,7 +225,7 @@ def main(argv=None):
     try:
         body = tables(*load_rows(arguments.config), load_values(arguments.values), arguments.run)
         document = arguments.document.read_text()
-        command = f"from {arguments.values}"
+        command = f"from {arguments.values} by make datasheet-plots"
         arguments.document.write_text(splice(document, body, command))
     except (TableError, OSError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)

@@ -161,10 +161,10 @@ def plot_noise(runs, title, label, target):
         frequency, density = read_curve(run_file(runs, "noise", corner, "noise_spectrum.txt"))
         if np.any(density <= 0):
             raise CurveError(f"noise at {corner}: density not positive")
-        axes.loglog(frequency, density * 1e9, color=COLOURS[corner], label=corner)
+        axes.loglog(frequency, density * 1e6, color=COLOURS[corner], label=corner)
     axes.axvspan(0.1, 10, color="tab:green", alpha=0.1, label="0.1 to 10 Hz")
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("VREF noise density (nV/rtHz)")
+    axes.set_ylabel("VREF noise density (uV/rtHz)")
     finish(figure, axes, title, label, target)
 
 
