@@ -131,6 +131,7 @@ datasheet-plots:
 		--label "emi bench, $(DATASHEET_LABEL), leaves extracted"
 	$(PYTHON) doc/plots/plot_wake.py $(DATASHEET_RUN)/spec/wake/tt/wake_waveforms.txt doc/plots/wake_tt.png \
 		--title "Wake at tt, wake bench, $(DATASHEET_LABEL), leaves extracted"
+	$(PYTHON) doc/plots/plot_model.py $(DATASHEET_RUN)/spec --out doc/plots --run "model bench, $(DATASHEET_LABEL)"
 
 # Layout pictures need KLayout's Python module, which PYTHON_EXE has here.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))

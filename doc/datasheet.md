@@ -49,7 +49,7 @@ The macro is specified over the conditions below.
 | CLK frequency | | 8 | | MHz |
 | Supply ramp time, 0 to VDDA | 5 | | 1000 | us |
 | Capacitive load on VREF | | | 10 | pF |
-| DC load current on VREF for 1 mV of error | | | 44 | nA |
+| DC load current on VREF for 1 mV of error | | | 40 | nA |
 
 The benches run at the three corners below. VDDD follows VDDA in every bench.
 
