@@ -67,8 +67,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - 10
      - The model row's tolerance is below one trim step.
      - risks the model row
-     - The model is compared at fixed codes.
-     - model bench not built yet
+     - The model is compared with the macro at the code that a transistor search in the same bench picks and at 0, 32 and 63, both settled at those codes. The search itself is judged by the fsm bench.
+     - model (model bench, every corner), fsm_bench (fsm)
 
 2. Cases from the second review
 -------------------------------
@@ -147,13 +147,13 @@ The first build (every analog block as transistors at the three corners, schemat
    * - 14
      - EN releases the FSM's flops asynchronously.
      - risks a wake by EN
-     - Not built yet. The reset synchroniser and its timing come with the logic flow.
-     - listed in signoff/pending (fsm_reset, flow rows)
+     - hantrim_logic releases the reset through two flops on CLK, asserted at once by EN low. The Icarus benches check the release latency and every output from the first clock, and the flow times recovery and removal of the synchronised reset at its slow and fast corners.
+     - fsm_bench and fsm_reset (fsm), flow_setup and flow_hold (flow)
    * - 15
      - VREF is a divider tap of about 20 kOhm.
      - datasheet fault
-     - Not built yet. The datasheet will give the output impedance and the largest DC load. No bench loads VREF with more than 10 pF.
-     - listed in signoff/pending (datasheet)
+     - The zout bench loads VREF with DC currents up to 200 nA, sunk and sourced, and runs an .ac of the output impedance. doc/datasheet.md Section 7 gives both, and the project row vref_dc_load holds the load for 1 mV of error at 40 nA or more.
+     - vref_dc_load (zout, every corner), doc/datasheet.md Section 7
    * - 16
      - The calibrated wake under 1 GHz injection had never run.
      - risks wake_under_injection
