@@ -31,7 +31,7 @@ A probe with 10 pF from VBC to VSSA added at the bench's top level (not a design
 
 ## 3. Attempts
 
-Each attempt changed only hantrim_cmp. Attempts 1 and 2 add a MIM capacitor from G1 to VDDA inside the comparator, so that G1 floats at 10 MHz during the reset and the release takes no ripple step. The decisions in the table below come from the scratch probe of Section 2 at ss_cold, -1 and +1 step at each ripple phase.
+Attempts 1 and 2 changed only hantrim_cmp, and attempt 3 is described in Section 5. Attempts 1 and 2 add a MIM capacitor from G1 to VDDA inside the comparator, so that G1 floats at 10 MHz during the reset and the release takes no ripple step. The decisions in the table below come from the scratch probe of Section 2 at ss_cold, -1 and +1 step at each ripple phase.
 
 | Attempt | Change | Quiet -1, +1 | Phase 0 | Phase 90 | Phase 180 | Phase 270 |
 |---------|--------|--------------|---------|----------|-----------|-----------|
@@ -55,6 +55,54 @@ The table below gives the bench's figures at ss_cold (`signoff sim signoff/hantr
 
 Both attempts also lose the decisions after two bits at a code 16 steps away, because the larger capacitance on G1 slows the replica's reset loop and the previous excursion is no longer removed within one clock.
 
-## 5. Status
+## 5. Attempt 3: filtered tail gate
 
-The comparator is left as it was. A comparator that resets in one 125 ns clock cannot at the same time let G1 float at 10 MHz, and it can only reject the first stage's ripple charge by averaging it over its window, which 2.5 periods do not do. The repair belongs where the charge is made: the ripple on D2 (cascode bias referred to VSSA, and the D2-side junctions referred to VDDA) or the mirror's asymmetry at 10 MHz. cmp_plus_1lsb_ripple and cmp_minus_1lsb_ripple stay pending at ss_cold with the figures of Section 1. The crossing corners were not rerun on this bench.
+### 5.1 Ripple current into G1
+
+Attempt 3 looked for the source of the charge with an AC probe of the bench circuit at code 32, with CAL and RST_CMP high and no input offset. G2 is held at its closed-loop level at DC only, and G1 is tied to VDDA at AC only, so the current in that tie is the ripple current that the first stage and G1's own load put into a G1 that follows VDDA exactly. The probe ran on scratch copies of the netlists that signoff wrote for the cmp runs on b7c4dba (schematic op-amp, bias, start-up and cmp, leaves extracted), with 150 mV at 10 MHz on VDDA. A current of I at 10 MHz leaves up to 2I/ω of charge on G1 over the 2.5-period window, so with 0.7 fC a step (Section 2) 18 nA is worth about 0.8 step and 47 nA about 2 steps.
+
+The table below gives that current at each corner, as magnitude and, in parentheses, the parts in phase and in quadrature with the VDDA ripple, signed as the probe gave them, in nA. Every case except the first holds a node with a probe-only element.
+
+| Probe case | ss_cold | tt | ff_hot |
+|------------|---------|----|--------|
+| circuit of b7c4dba | 67.6 (-62.3, +26.4) | 56.5 (-55.8, -9.2) | 48.6 (-46.1, -15.2) |
+| tail gate held at AC ground | 45.0 (-27.9, +35.3) | 22.8 (-22.7, +2.3) | 15.6 (-15.3, -2.9) |
+| G2 held to VDDA at AC | 45.7 (-29.8, +34.7) | 25.6 (-25.5, +1.2) | 19.2 (-18.8, -4.0) |
+| tail gate, VBCF, VCM and G2 held | 49.3 (-27.8, +40.7) | 25.0 (-23.6, +8.1) | 17.6 (-17.5, +0.9) |
+| 200 kOhm and 1 pF on the tail gate | 47.4 (-30.0, +36.6) | 25.1 (-24.9, +3.3) | 17.6 (-17.5, -2.2) |
+
+The largest part on b7c4dba is in phase and comes from the tail. G2 moves by 8.6 to 10.8 mV against VDDA at 10 MHz, because its hold capacitor sits behind 98 kOhm, and the VBN leg copies G2, so VBN carries 3.7 to 4.4 mV. The tail turns this into common-mode current, which the D2 side passes to G1 and the D1 side loses in the mirror diode. The DAC's capacitance to VDDA (drain junctions, and overlap to IDAC) puts 56 to 61 nA into D1 (half-scale cell) and 72 to 76 nA into D2 (cell 5 and the steering switches) in quadrature at tt and ss_cold. G1's own load to VSSA works against the D2 part, so the quadrature sum that reaches G1 is only -15 to +26 nA. With every bias node held, 15 to 28 nA in phase remains. With the tail filtered, 14 to 17 nA in phase flows in the drain of the output cascode XMC2 at tt and ss_cold, and the rest was not located. Lowering the cascode gate by 50 to 150 mV in the probe, with the tail filtered, raised the current at every corner, except at ss_cold with 50 mV, where it fell from 48 to 41 nA.
+
+### 5.2 Change and figures
+
+The change filtered the gate of the op-amp's tail (XMT1, XMT2) with two 98 kOhm res_high_po segments and a 1 pF MIM capacitor to VSSA, a pole near 0.8 MHz. The table below gives the cmp bench (`signoff sim signoff/hantrim.toml cmp --corner CORNER`, leaves extracted) on b7c4dba and with the change in the working tree ahead of b7c4dba.
+
+| Circuit | Corner | threshold_steps | balance_uv | cmp_p1_noisy | cmp_m1_noisy | cmp_m1_after_p16 | cmp_p1_after_m16 | i_cal_ua | Misread under ripple |
+|---------|--------|-----------------|------------|--------------|--------------|------------------|------------------|----------|----------------------|
+| b7c4dba   | ss_cold | +0.46875 | -88.595 | 0 | 0 | 0 | 1 | 1.7207 | +1 step at phase 180 |
+| attempt 3 | ss_cold | -0.71875 | -6.5377 | 0 | 1 | 0 | 1 | 1.707  | -1 step at 0 and 270, +1 step at 180 |
+| b7c4dba   | tt      | -0.46875 | -11.763 | 1 | 1 | 0 | 1 | 2.2458 | -1 step at 90 and 180 |
+| attempt 3 | tt      | -0.40625 | -11.763 | 1 | 1 | 0 | 1 | 2.2464 | -1 step at 180 |
+| b7c4dba   | ff_hot  | -0.96875 | -41.346 | 1 | 1 | 1 | 1 | 3.0245 | -1 step at 0, 90 and 180 |
+| attempt 3 | ff_hot  | -0.84375 | -41.346 | 1 | 1 | 1 | 1 | 3.0248 | -1 step at 90 and 180 |
+
+The filter carries no DC current, yet balance_uv at ss_cold moved by 82 uV, which was not investigated further. cmp_m1_after_p16 is 1 at ff_hot on b7c4dba as well.
+
+The other benches that the op-amp bears on were run with the change in the working tree ahead of b7c4dba, leaves extracted, at the corners in the table below. The reference column gives the CI run of ca15085 (tt, ss_cold, ff_hot), whose circuits equal those of b7c4dba, for stb, psrr and offset, and the same bench on b7c4dba at tt for wake and trim.
+
+| Bench | Figure | ss_cold | tt | ff_hot | Reference |
+|-------|--------|---------|----|--------|-----------|
+| stb | pm_deg, 1 pF and 10 pF | 71.74, 71.76 | 67.39, 67.21 | 60.79, 58.16 | 68.9 and 70.2, 72.8 and 73.4, 62.8 and 63.7 |
+| psrr | psrr_db | 35.96 | 38.63 | 35.47 | 37.5, 35.2, 34.2 |
+| offset | trim_range_mv | 4.6854 | 4.7779 | 4.9326 | 4.78, 4.68, 4.93 |
+| offset | lsb_uv | 74.372 | 75.841 | 78.295 | 75.8, 74.3, 78.3 |
+| wake | vref_v, wake_us, trim_code | | 1.2001 V, 17.668 us, 32 | | 1.2021 V, 17.326 us, 31 |
+| trim, `--samples 0` | vref_v, trim_code | | 1.2022 V, 31 | | 1.2021 V, 31 |
+
+With the change the wake bench also gave valid_us = 19.977, idd_ua = 18.478 and vref_peak_v = 1.206 (19.852, 18.53 and 1.2067 on b7c4dba). With `--samples 0` the trim bench judges no row, because all of its rows take samples.
+
+The filter removed the in-phase tail current, as the probe predicted, and each of tt and ff_hot lost one misread phase. It met neither row at any corner. At ss_cold the decisions got worse although the probe current fell from 67.6 to 47.4 nA, because the quiet threshold moved from +0.47 to -0.72 step, which leaves -1 step only 0.28 step of margin, and because the current that remains there is mostly in quadrature. It also cost up to 5.5 degrees of phase margin at ff_hot with 10 pF. The change was therefore not kept, and hantrim_opamp is as on b7c4dba.
+
+## 6. Status
+
+The comparator and the first stage are left as on b7c4dba. A comparator that resets in one 125 ns clock cannot at the same time let G1 float at 10 MHz, and it can only reject the first stage's ripple charge by averaging it over its window, which 2.5 periods do not do. In the CI run of ca15085 (leaves extracted) +1 step was read low at phase 180 at ss_cold, and -1 step read high at phases 90 and 180 at tt and 0, 90 and 180 at ff_hot, with quiet thresholds of -0.47, +0.47 and -0.97 step at tt, ss_cold and ff_hot. The probe of Section 5 shows that no single node carries the charge. The ripple current into G1 is the sum of the tail's common-mode current, the DAC's current through its capacitance to VDDA, G1's own load to VSSA and an in-phase rest in the output cascode, of similar size and with a balance that changes with the corner. Removing the largest part still leaves 18 to 47 nA, about one to two steps over the window. A repair must bring this current under a few nA at every corner and, at ff_hot, also move the quiet threshold away from -1 step, where a margin of 0.03 to 0.16 step leaves no room for any ripple. A first stage whose two sides return their common-mode current to G1 alike at 10 MHz would address the DAC, tail and cascode parts together, since each of them enters both sides of the stage, but not G1's own load. A hold for G2 that follows VDDA at 10 MHz removes only the bias part (Section 5.1). cmp_plus_1lsb_ripple and cmp_minus_1lsb_ripple stay pending. The crossing corners were not rerun on this bench.
