@@ -155,8 +155,20 @@ XMnbclr  NB    ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 
 * input filters
 XRvf     VBG   VBGF  VSSA  sky130_fd_pr__res_high_po     w=0.35 l=1000   $ 1 MOhm
-XCvf     VBGF  VSSA  sky130_fd_pr__cap_mim_m3_1  w=16 l=16               $ 0.5 pF, 0.5 us with Rvf
+XCvf     VBGF  VSSA  sky130_fd_pr__cap_mim_m3_1  w=10 l=10               $ 0.2 pF, 0.5 us with Rvf and Cvp
 XCts     TS    VSSA  sky130_fd_pr__cap_mim_m3_1  w=16 l=16               $ 0.5 pF, 0.5 us with the 0.95 MOhm chain source
+
+* VBGF start at DONE
+* Until DONE, VBGF follows VBG through the bypass and Cvp is held at VDDA.
+* At DONE, Cvp is shared onto VBGF, so the comparison starts about 0.6 of
+* the way from VBG to VDDA while TS settles from the level that Rdeg held
+* it at before DONE, about 0.07 VDDA high. Started on a lagging VBGF, it
+* read a good supply at 1.35 V for 1.5 us after DONE, and SUPOK rose.
+XMvb_n   VBGF  DONEB VBG   VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ bypass, VBGF without lag at DONE
+XMvb_p   VBGF  DONE  VBG   VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above, passes VBG near 1.2 V
+XCvp     VP    VSSA  sky130_fd_pr__cap_mim_m3_1  w=12 l=12               $ 0.29 pF, 0.6 of the filter capacitance
+XMvp     VP    DONE  VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ charges Cvp to VDDA, no DC path
+XMvj     VP    DONEB VBGF  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ shares Cvp at DONE; L for low leakage hot in power-down
 
 * pair and mirror
 XMtail   TAIL  NB    VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 1:1 with the diode, 60 nA
