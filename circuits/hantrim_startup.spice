@@ -162,8 +162,8 @@ XCts     TS    VSSA  sky130_fd_pr__cap_mim_m3_1  w=16 l=16               $ 0.5 p
 * Until DONE, VBGF follows VBG through the bypass and Cvp is held at VDDA.
 * At DONE, Cvp is shared onto VBGF, so the comparison starts about 0.6 of
 * the way from VBG to VDDA while TS settles from the level that Rdeg held
-* it at before DONE, about 0.07 VDDA high. Started on a lagging VBGF, it
-* read a good supply at 1.35 V for 1.5 us after DONE, and SUPOK rose.
+* it at before DONE, about 70 mV high at 1.35 V. Started on a lagging VBGF,
+* it read a good supply at 1.35 V for 1.5 us after DONE, and SUPOK rose.
 XMvb_n   VBGF  DONEB VBG   VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ bypass, VBGF without lag at DONE
 XMvb_p   VBGF  DONE  VBG   VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above, passes VBG near 1.2 V
 XCvp     VP    VSSA  sky130_fd_pr__cap_mim_m3_1  w=12 l=12               $ 0.29 pF, 0.6 of the filter capacitance
