@@ -76,18 +76,29 @@ The wake, detect and psrr benches were run again at the five crossings after the
 | supok_threshold | detect.supok_up_v | 1.50 to 1.60 V | 1.350 V (missed) | 1.533 V | 1.530 V | 1.350 V (missed) | 1.520 V |
 | detector_refire | detect.done_refires | 0 | 0 | 0 | 0 | 0 | 0 |
 
+### Supply-good start after DONE
+
+After the repair of the supply-good start (VBGF now starts above VBG at DONE, doc/failures/startup-supok-vbg-sag.md), the detect bench was run at the five crossings and the wake bench at the crossings, with `signoff sim -j 1` of sweeps/hantrim_crossings.toml on commit 0b171e1 (detect) and fabfae6 (wake, same netlist), leaves extracted.
+
+| Row | Figure | Limit | ss_hot_low | ff_cold_high | ss_rc_low | ff_rc_high | ff_hot_low |
+|-----|--------|-------|-----------|--------------|-----------|------------|------------|
+| supok_threshold | detect.supok_up_v | 1.50 to 1.60 V | 1.526 V | 1.533 V | 1.530 V | 1.536 V | 1.520 V |
+| detector_refire | detect.done_refires | 0 | 0 | 0 | 0 | 0 | 0 |
+| wake_time | wake.wake_us | at most 25 us | 17.3 us | 16.0 us | 16.6 us | 18.0 us | 15.1 us |
+| valid_time | wake.valid_us | at most 25 us | 19.4 us | 18.9 us | 19.4 us | 20.4 us | 17.5 us |
+| wake_peak (not a row of this configuration) | wake.vref_peak_v | at most 1.26 V | 1.202 V | 1.241 V | 1.282 V (missed) | 1.206 V | 1.209 V |
+
 ## 4. Blocks at the crossings
 
 The whole macro wakes, calibrates and settles at every crossing, and the loop, the supply rejection, the balanced inputs, the start-up at a fixed code and the power-down meet every row there. The blocks that miss a row are listed below. No circuit was changed for these runs.
 
 | Block | Crossing | Row missed | Figure | Also missed at the corners of CI |
 |-------|----------|------------|--------|----------------------------------|
-| start-up floor | ss_rc_low (present design) | wake_peak | 1.279 V | no |
-| supply-good detector | ss_hot_low and ff_rc_high (present design) | supok_threshold | 1.350 V | no (1.520 to 1.537 V) |
+| start-up floor | ss_rc_low (present design) | wake_peak | 1.282 V | no |
 | trim DAC | every crossing (7edd16f) | trim_range | 4.62 to 4.98 mV | yes, out of reach with six bits |
 | comparator | ss_hot_low, ff_rc_high, ff_hot_low (7edd16f) | cmp_minus_1lsb_ripple | 1 | yes |
 
-The psrr misses of the first build at ss_rc_low and ff_hot_low are gone since the filter on the cascode gate bias (doc/failures/psrr-crossings.md), and the trim step holds at every crossing with the flat-step reference. With the beta-multiplier floor the peak of VREF during the 5 us wake stays under 1.26 V at four crossings. At ss_rc_low it reaches 1.279 V before DONE, because the first stage pulls G2 below the floor through the tie (doc/failures/startup-clamp-release.md). At ss_hot_low and ff_rc_high the detect bench reads SUPOK rising at 1.350 V. With VDDA held at 1.35 V, DONE rises while VBG is still below the supply-good tap, and the filter on VBG keeps the comparator reading a good supply long enough to pass the SUPOK filter (doc/failures/startup-supok-vbg-sag.md). The wake still calibrates there, to code 31 with VREF within 2.3 mV of 1.200 V. Each miss stands as a row in signoff/pending.
+The psrr misses of the first build at ss_rc_low and ff_hot_low are gone since the filter on the cascode gate bias (doc/failures/psrr-crossings.md), and the trim step holds at every crossing with the flat-step reference. With the beta-multiplier floor the peak of VREF during the 5 us wake stays under 1.26 V at four crossings. At ss_rc_low it reaches 1.279 V before DONE on 977ff53, and 1.282 V after the supply-good repair, because the first stage pulls G2 below the floor through the tie (doc/failures/startup-clamp-release.md). On 977ff53 the detect bench read SUPOK rising at 1.350 V at ss_hot_low and ff_rc_high, because DONE rose while VBG was still below the supply-good tap and the filter on VBG kept the comparator reading a good supply. Since VBGF starts above VBG at DONE, SUPOK rises at 1.520 to 1.536 V at every crossing (doc/failures/startup-supok-vbg-sag.md). Each remaining miss stands as a row in signoff/pending.
 
 ## 5. Calibrated wake under 1 GHz injection
 
