@@ -35,7 +35,7 @@ The pins of the macro are listed below.
 
 ## 2. Results
 
-All figures in this section come from one run, `.ci/run` (which calls `make test`) on a fresh clone of commit 0d2c83e with an empty HOME, unless a sentence names another run. They are read from build/signoff/hantrim/spec/values.csv and the run logs of that run. In every bench hantrim_pnp, hantrim_res and hantrim_pair are extracted from their layouts, while hantrim_opamp, hantrim_bias, hantrim_startup and hantrim_cmp are simulated from their schematics, so the column "Netlist" reads "leaves extracted". signoff prints these figures as schematic, because the macro as a whole is not drawn yet. The whole CI run took 48 min of wall time on 8 cores, one ngspice thread a run, while `make wake-noisy-1g` took three more cores of the same machine. The datasheet, doc/datasheet.md, gives every row of the specification and of the project at the three corners, with the curves of VREF against temperature, PSRR, EMI shift, noise and output impedance against frequency, the wake and interface timing, and the model. The main figures are given below.
+All figures in this section come from one run, `.ci/run` (which calls `make test`) on a fresh clone of commit 0d2c83e with an empty HOME, unless a sentence names another run. They are read from build/signoff/hantrim/spec/values.csv and the run logs of that run. In every bench hantrim_pnp, hantrim_res and hantrim_pair are extracted from their layouts, while hantrim_opamp, hantrim_bias, hantrim_startup and hantrim_cmp are simulated from their schematics, so the column "Netlist" reads "leaves extracted". signoff prints these figures as schematic, because the macro as a whole is not drawn yet. The whole CI run took 48 min of wall time on 8 cores, one ngspice thread a run, while `make wake-noisy-1g` took three more cores of the same machine for its first 16 minutes. The datasheet, doc/datasheet.md, gives every row of the specification and of the project at the three corners, with the curves of VREF against temperature, PSRR, EMI shift, noise and output impedance against frequency, the wake and interface timing, and the model. The main figures are given below.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |-----|--------|-------|----|---------|--------|---------|

@@ -102,4 +102,4 @@ The psrr misses of the first build at ss_rc_low and ff_hot_low are gone since th
 
 ## 5. Calibrated wake under 1 GHz injection
 
-`make wake-noisy-1g` runs the wake_noisy bench with 150 mV at 1 GHz on VDDA (`--at fin=1e9`) at tt, ss_cold and ff_hot, three runs at once. One run takes about an hour, which is more than the 40 minutes that signoff/hantrim.toml gives this bench, so the target runs it from sweeps/hantrim_wake_1g.toml. That configuration includes the locked limits for its corners, simulates the drawn leaves as extracted, gives the bench 150 minutes and uses Gear integration, because the trapezoidal rule collapsed the time step at the first falling clock edge at tt and ff_hot. Its only row, wake_under_injection_1g, holds the project's 1 % limit of wake_under_injection at 1 GHz. sweeps/collect_runs.py then writes doc/wake_noisy_1g.md. The run on commit ace5e3c met the row at all three corners (0.028, 0.0025 and 0.033 %, the same code as the quiet wake). That commit predates the start-up floor, the flat-step DAC reference, the hold repair and the enlarged core arrays. A run on ca15085 was stopped after 95 minutes on a loaded machine, before any corner had finished. The run on b7c4dba, with the beta-multiplier floor, the hold repair, the enlarged arrays and the reset synchroniser, met the row at all three corners (0.026, 0.0016 and 0.030 %, the same code as the quiet wake) and took about two hours on a machine shared with CI. The supply-good start of 0b171e1 came after it, and the run was not repeated on that commit.
+`make wake-noisy-1g` runs the wake_noisy bench with 150 mV at 1 GHz on VDDA (`--at fin=1e9`) at tt, ss_cold and ff_hot, three runs at once. One run takes about an hour, which is more than the 40 minutes that signoff/hantrim.toml gives this bench, so the target runs it from sweeps/hantrim_wake_1g.toml. That configuration includes the locked limits for its corners, simulates the drawn leaves as extracted, gives the bench 150 minutes and uses Gear integration, because the trapezoidal rule collapsed the time step at the first falling clock edge at tt and ff_hot. Its only row, wake_under_injection_1g, holds the project's 1 % limit of wake_under_injection at 1 GHz. sweeps/collect_runs.py then writes doc/wake_noisy_1g.md. The run on commit ace5e3c met the row at all three corners (0.028, 0.0025 and 0.033 %, the same code as the quiet wake). That commit predates the start-up floor, the flat-step DAC reference, the hold repair and the enlarged core arrays. A run on ca15085 was stopped after 95 minutes on a loaded machine, before any corner had finished. The run on b7c4dba, with the beta-multiplier floor, the hold repair, the enlarged arrays and the reset synchroniser, met the row at all three corners (0.026, 0.0016 and 0.030 %, the same code as the quiet wake) and took about 90 minutes on a machine shared with other runs. The supply-good start of 0b171e1 came after it, and the run was not repeated on that commit.
