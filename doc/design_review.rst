@@ -132,7 +132,7 @@ The first build (every analog block as transistors at the three corners, schemat
    * - 11
      - The G2 pull-down held MP_OUT at full drive until the filtered DONE, so VREF peaked at 1.528 V at tt during the 5 us wake.
      - risks every block fed from VREF
-     - The pull-down became a floor: while the start-up is active, G2 is tied to a diode of two MP_OUT replica units, so MP_OUT runs near its working current. Its current first came from a res_high_po sink and followed VDDA, which left VREF at 1.350 V at ff_hot. It now comes from a beta multiplier over res_high_po, the core-alive sense leaks less when hot, and the floor is released 1.2 to 2.4 us after DONE (doc/failures/startup-clamp-release.md, seventeen attempts). A hold capacitor that reaches G2 through a series resistor, switch dummies and a 32-clock settle keep VREF within 5.5 mV while CAL holds G2 (doc/failures/cal-hold-droop-hot.md). The peak holds at every corner (1.207, 1.236 and 1.233 V at tt, ss_cold and ff_hot on 977ff53) and misses only at the ss_rc_low crossing (1.279 V, pending).
+     - The pull-down became a floor: while the start-up is active, G2 is tied to a diode of two MP_OUT replica units, so MP_OUT runs near its working current. Its current first came from a res_high_po sink and followed VDDA, which left VREF at 1.350 V at ff_hot. It now comes from a beta multiplier over res_high_po, the core-alive sense leaks less when hot, and the floor is released 1.2 to 2.4 us after DONE (doc/failures/startup-clamp-release.md, seventeen attempts). A hold capacitor that reaches G2 through a series resistor, switch dummies and a 32-clock settle keep VREF within 5.9 mV of its final value while CAL holds G2 (1.1911 to 1.1960 V against 1.1970 V at ff_hot, wake bench in the CI run of 0d2c83e) (doc/failures/cal-hold-droop-hot.md). The peak holds at every corner (1.212, 1.239 and 1.236 V at tt, ss_cold and ff_hot, wake bench in the CI run of 0d2c83e, 3 to 5 mV above 977ff53 since the supply-good start of 0b171e1) and misses only at the ss_rc_low crossing (1.282 V on fabfae6, pending).
      - wake_peak (wake), wake_slow_peak (wake_slow), with startup, wake_time, valid_time, wake_by_enable and detector_refire
    * - 12
      - The DAC unit was a copy of the tail, so the input-referred step was PTAT (72 to 93 uV).
