@@ -62,7 +62,7 @@ All figures in this section come from one run, `.ci/run` (which calls `make test
 
 The flow times its own slow and fast Liberty corners, so its figures stand in the tt column (flow/README.md). The model is fitted at each corner from simulations of the pnp array, the resistor array and the core, and is compared with the macro at the code of a transistor search and at codes 0, 32 and 63 (model/README.md). The calibrated code of the 30 mismatch samples of the trim bench at tt lies between 17 and 40 (mean 29.4, sample standard deviation 5.8 codes).
 
-Three rows are not met. trim_range is out of reach with six bits, because the step and the range leave a window of under 1 % against a process spread of 5 % (doc/design_review.rst Section 3, three attempts in doc/failures/trim-range-window.md). The comparator, driven through the real first stage, misreads one step under 150 mV at 10 MHz at some ripple phases, because the first stage puts 49 to 68 nA of ripple current into G1 (three attempts in doc/failures/cmp-ripple-first-stage-charge.md). In the calibrated wake under the same ripple this moved the code by one in five of the six injected wakes, and VREF by at most 0.176 %. Each miss stands in signoff/pending, which `signoff run` prints.
+Three rows are not met. trim_range is out of reach with six bits, because the step and the range leave a window of under 1 % against a process spread of 5 % (doc/design_review.rst Section 3, three attempts in doc/failures/trim-range-window.md). The comparator, driven through the real first stage, misreads one step under 150 mV at 10 MHz at some ripple phases, because the first stage puts 49 to 68 nA of ripple current into G1 (three attempts in doc/failures/cmp-ripple-first-stage-charge.md). In the calibrated wakes under 150 mV at 10 and 100 MHz the final code differed by one from the quiet wake in five of the six runs, and VREF moved by at most 0.176 %. Each miss stands in signoff/pending, which `signoff run` prints.
 
 The four planted faults were caught in the same run: miller_switch_phase (the Miller switch on the wrong phase) by stability, q2_seven_units (Q2 wired as 28 units in the schematic and the layout script) by model with errors of 31.6 to 48.0 mV, cmp_sampled_early (CMP sampled one clock early) by fsm_bench, and pair_gate_on_inp (a layout slip in the input pair) by LVS of signoff/hantrim_pair.toml.
 
