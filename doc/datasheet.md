@@ -163,7 +163,7 @@ The start-up circuit brings the core up during the ramp and holds a floor on G2 
 | CAL high, six decisions of four clocks and the reset phases | 29 | 3.625 us |
 | CAL falling to VALID rising | 32 | 4.0 us |
 
-The wake at tt is shown below (wake bench, CI run of commit 0d2c83e, leaves extracted, drawn by doc/plots/plot_wake.py). VREF peaks at 1.212 V with VDDA already at 1.8 V, CAL then holds G2 through the six decisions, and VREF settles after CAL falls. VALID rises at 19.85 us. The EN synchroniser of Section 6.2 releases the sequencer two clocks after EN rises, well before READY in a wake from a ramp.
+The wake at tt is shown below (wake bench, CI run of commit 0d2c83e, leaves extracted, drawn by doc/plots/plot_wake.py). VREF peaks at 1.212 V with VDDA already at 1.8 V, CAL then holds G2 through the six decisions, and VREF settles after CAL falls. VALID rises at 19.85 us. The EN synchroniser of Section 6.2 releases the sequencer two clocks after EN rises, well before READY in a wake from a ramp. Under 150 mV at 10 MHz on VDDA the wake overshoots more, to 1.283, 1.244 and 1.307 V at tt, ss_cold and ff_hot (100 ns average, wake_noisy decks of the same CI run rerun with their waveforms saved), for about 1 us after the start-up floor is released. No row judges that peak, and it is listed as open in signoff/pending (doc/failures/wake-peak-under-injection.md).
 
 ![Wake at tt](plots/wake_tt.png)
 
