@@ -15,17 +15,17 @@ LENGTH_UM = 25.0
 STRINGS = [
     # name, from, to, segments, parallel strings, reason
     ("ra1", "VBG", "TAPP", 29, 1, "Ra, VBG to the tap, 29 units for the zero-TC point of the 4:32 pnp array"),
-    ("rb1", "TAPP", "X", 66, 2, "Rb, 33 units' value on four times the area;"
+    ("rb1", "TAPP", "X", 67, 2, "Rb, 33.5 units' value on four times the area;"
      " about 0.3 V at 3 uA keeps the taps above 0.8 V hot"),
     ("ra2", "VBG", "TAPN", 29, 1, "Ra, matched to ra1"),
-    ("rb2", "TAPN", "Y", 66, 2, "Rb, matched to rb1"),
-    ("r3", "Y", "Z", 6, 1, "R3, VT ln 8 over 3 uA; (Ra + Rb)/R3 = 10.33 for VEB1 at a quarter of the density"),
-    ("rtop", "VBG", "VREF", 7, 1, "divider top, 252 units draw 1.6 uA"),
-    ("rbot", "VREF", "VSSA", 245, 1, "divider bottom, 245/252 of VBG gives 1.200 V"),
+    ("rb2", "TAPN", "Y", 67, 2, "Rb, matched to rb1"),
+    ("r3", "Y", "Z", 6, 1, "R3, VT ln 8 over 3 uA; (Ra + Rb)/R3 = 10.42 puts the curve's peak near 45 C"),
+    ("rtop", "VBG", "VREF", 7, 1, "divider top, sets the output impedance near 20 kOhm"),
+    ("rbot", "VREF", "VSSA", 205, 1, "divider bottom, 205/212 of VBG gives 1.200 V"),
 ]
-# two at each end of the divider and of the core, eight in the core's last
+# two at each end of the divider and of the core, six in the core's last
 # groups where branch A has ended
-DUMMIES = 14
+DUMMIES = 12
 
 
 def segment(name, node_a, node_b):

@@ -24,10 +24,10 @@ proc pin {name layer x1 y1 x2 y2} {
 # VBG), two dummies, the interleaved core, two dummies. A core slot holds
 # one unit, or two side by side where it is a stage of the two parallel Rb
 # strings.
-set divider_units 252
+set divider_units 212
 set rtop_units    7
 set ra_units      29
-set rb_stages     66
+set rb_stages     67
 set r3_units      6
 set branch_a      [expr {$ra_units + $rb_stages}]
 set branch_b      [expr {$ra_units + $rb_stages + $r3_units}]
@@ -226,25 +226,48 @@ exit_route $vref_x [lindex $level_top 0] $top_from $top_to
 set vbg_x [unit_x [expr {$core_start - 1}]]
 exit_route $vbg_x [lindex $level_bottom 0] $bottom_from $bottom_to
 
-# X (both Rb1 strings), Y (both Rb2 strings and R3) and Z leave upward
-# from the inner level by routes of one length.
-set x_units [slot_units [slot A $branch_a]]
-link top 0 $x_units
-set x_x [expr {([unit_x [lindex $x_units 0]] + [unit_x [lindex $x_units 1]]) / 2.0}]
-exit_route $x_x [lindex $level_top 0] $top_from $top_to
+# X (both Rb1 strings), Y (both Rb2 strings and R3) and Z leave from the
+# inner level by routes of one length. The last link of a branch sits on top
+# when the branch has an even count, so with an odd number of Rb stages the
+# three free ends face down and leave through the bottom pin row.
+if {$branch_a % 2} {
+    set end_side top
+    set end_band [lindex $level_top 0]
+    set end_from $top_from
+    set end_to   $top_to
+} else {
+    set end_side bottom
+    set end_band [lindex $level_bottom 0]
+    set end_from $bottom_from
+    set end_to   $bottom_to
+}
 
-set y_units [slot_units [slot B [expr {$ra_units + $rb_stages + 1}]]]
+set x_units [slot_units [slot A $branch_a]]
+link $end_side 0 $x_units
+set x_x [expr {([unit_x [lindex $x_units 0]] + [unit_x [lindex $x_units 1]]) / 2.0}]
+exit_route $x_x $end_band $end_from $end_to
+
+# Y's link spans a group boundary when the last Rb stage is odd, and then
+# runs on the outer level.
+set y_unit [expr {$ra_units + $rb_stages + 1}]
+set y_far [expr {abs([slot B $y_unit] - [slot B [expr {$y_unit - 1}]]) > 1}]
+set y_levels [expr {$end_side eq "top" ? $level_top : $level_bottom}]
+set y_units [slot_units [slot B $y_unit]]
 set y_x [expr {[unit_x [lindex $y_units 0]] - $pitch / 2.0}]
-exit_route $y_x [lindex $level_top 0] $top_from $top_to
+exit_route $y_x [lindex $y_levels $y_far] $end_from $end_to
 
 set z_units [slot_units [slot B $branch_b]]
-link top 0 $z_units
+link $end_side 0 $z_units
 set z_x [unit_x [lindex $z_units 0]]
-exit_route $z_x [lindex $level_top 0] $top_from $top_to
+exit_route $z_x $end_band $end_from $end_to
 
 # ------------------------------------------------------------ ports
 lassign $pin_top low high
-foreach {name x} [list TAPP $tapp_x TAPN $tapn_x VREF $vref_x X $x_x Y $y_x Z $z_x] {
+foreach {name x} [list TAPP $tapp_x TAPN $tapn_x VREF $vref_x] {
+    pin $name metal2 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+}
+lassign [expr {$end_side eq "top" ? $pin_top : $pin_bottom}] low high
+foreach {name x} [list X $x_x Y $y_x Z $z_x] {
     pin $name metal2 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
 }
 lassign $pin_bottom low high

@@ -39,9 +39,9 @@ class GeneratedNetlist(unittest.TestCase):
     def test_ratios(self):
         text = gen_res.netlist()
         ratio = (value(text, "ra1") + value(text, "rb1")) / value(text, "r3")
-        self.assertAlmostEqual(ratio, 10.33, places=2)
+        self.assertAlmostEqual(ratio, 10.42, places=2)
         divider = value(text, "rbot") / (value(text, "rbot") + value(text, "rtop"))
-        self.assertAlmostEqual(divider * 1.2345, 1.200, places=3)
+        self.assertAlmostEqual(divider * 1.2410, 1.200, places=3)
 
     def test_strings_are_continuous(self):
         for name, start, end, count, _, _ in gen_res.STRINGS:

@@ -16,7 +16,7 @@ The pair's gates leave upward to the INN and INP buses and its sources and drain
 
 In the pnp array, base and collector of Q1, Q2 and the dummies are strapped in li to the collector taps, which abut into one substrate tie. Each row's E1 track runs on metal2 from the E1 trunk on the left to its last E1 unit, and its E2 track from its first Q2 unit to the E2 trunk on the right. Both trunks span the full height of the array, so they have the same length.
 
-The resistor row holds, from the left, two dummies, the divider (Rtop next to VBG, then Rbot), two dummies, the 196 core slots and two dummies. The core is interleaved by groups of four slots, with branch A (Ra1, Rb1) at the ends and branch B (Ra2, Rb2, R3) in the middle of each group. A slot of Ra or R3 holds one unit. Each Rb is two parallel strings of 66 units, and a slot of Rb holds one stage of both strings as two units side by side, so the 66 stages of Rb1 and of Rb2 are interleaved in the same way as Ra1 and Ra2. A link that spans a group takes the outer levels and the other the inner, so both branches get the same wiring. Between two Rb stages the strings cross over in nested pairs (left unit to right unit on the outer level of the pair, right to left on the inner), so each string stays separate and both strings get the same wiring. Where a single unit meets a stage (TAPP, TAPN and Y), one link joins all three terminals. The last four groups hold the last stage of each Rb, R3 and eight dummies in the slots where a branch has ended. TAPP and TAPN rise on metal2 at 0.8 um either side of one axis, and each crosses the other's link once. X, Y and Z leave upward from the inner level by metal2 routes of the same length.
+The resistor row holds, from the left, two dummies, the divider (Rtop next to VBG, then Rbot), two dummies, the 204 core slots and two dummies. The core is interleaved by groups of four slots, with branch A (Ra1, Rb1) at the ends and branch B (Ra2, Rb2, R3) in the middle of each group. A slot of Ra or R3 holds one unit. Each Rb is two parallel strings of 67 units, and a slot of Rb holds one stage of both strings as two units side by side, so the 67 stages of Rb1 and of Rb2 are interleaved in the same way as Ra1 and Ra2. A link that spans a group takes the outer levels and the other the inner, so both branches get the same wiring. Between two Rb stages the strings cross over in nested pairs (left unit to right unit on the outer level of the pair, right to left on the inner), so each string stays separate and both strings get the same wiring. Where a single unit meets a stage (TAPP, TAPN and Y), one link joins all three terminals. The last groups hold the last stages of each Rb, R3 and six dummies in the slots where branch A has ended. TAPP and TAPN rise on metal2 at 0.8 um either side of one axis, and each crosses the other's link once. X, Y and Z leave from the inner level by metal2 routes of the same length. With an odd number of Rb stages their free ends face the bottom of the row, so they leave downward to the pin row below (doc/failures/res-odd-stage-exits.md).
 
 ## 3. Sign-off figures
 
@@ -29,7 +29,7 @@ Each figure below is from `signoff run signoff/CELL.toml` on the extracted leaf,
 | hantrim_res | divider_ratio_sigma | 0.0027 % | at most 0.1 % | met |
 | hantrim_res | rb_ratio_sigma | 0.028 % | at most 0.06 % | met |
 
-Every leaf is clean in the KLayout deck and in Magic's full rules, and matches its schematic in LVS. The planted fault pair_gate_on_inp (tests/faults/pair_gate_on_inp.patch) moves one INN gate to the INP bus and is caught by LVS. The kit draws its mismatch per unit and extraction adds only capacitance, so both mismatch rows were met by area. Q1 became four units against 32 (doc/failures/pnp-ratio-mismatch.md), and each Rb two parallel strings of 66 units (doc/failures/res-branch-mismatch.md).
+Every leaf is clean in the KLayout deck and in Magic's full rules, and matches its schematic in LVS. The planted fault pair_gate_on_inp (tests/faults/pair_gate_on_inp.patch) moves one INN gate to the INP bus and is caught by LVS. The kit draws its mismatch per unit and extraction adds only capacitance, so both mismatch rows were met by area. Q1 became four units against 32 (doc/failures/pnp-ratio-mismatch.md), and each Rb two parallel strings of 66 units, now 67 to centre the tc curve (doc/failures/res-branch-mismatch.md).
 
 ## 4. Pictures
 
