@@ -77,7 +77,7 @@ Rtpen   TVDD TEN  1k
 Vtvbg   TVBS 0    PWL(0 0 10u 0.3 180u 1.3 190u 1.3 360u 0.3)
 Rtvbg   TVBS TVBG 10k
 XRtpu   TVDD TG2  0 sky130_fd_pr__res_high_po w=0.35 l=1000
-XTP     TVDDB 0 TG2 TVBG TEN TDONE TSUPOK hantrim_startup
+XTP     TVDDB 0 TG2 TVBG TEN TDONE TSUPOK TVBL TFADE hantrim_startup
 Ctd     TDONE  0 10f
 Cts     TSUPOK 0 10f
 

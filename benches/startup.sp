@@ -27,8 +27,37 @@ Cload vref 0 10p
 
 .meas tran vref_v avg v(vref) from={tramp + 18u} to={tramp + 20u}
 .meas tran done_s when v(done)=0.9 rise=1
+.csparam tsettle = {tramp + 18u}
+.csparam tend = {tramp + 20u}
 
 .control
+save vref done
+save @m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xstart.xmsink1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstart.xmsink2.msky130_fd_pr__nfet_01v8_lvt[id]
 run
+
+* tail current, peak over the whole wake against the settled value
+let itail = @m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8_lvt[id]
+let tail_settled_a = -1
+meas tran tail_settled_a avg itail from=$&tsettle to=$&tend
+if tail_settled_a gt 0
+  let tail_peak_ratio = vecmax(itail)/tail_settled_a
+  echo "tail_peak_ratio = $&tail_peak_ratio"
+else
+  echo "tail_peak_ratio: no settled tail current, no figure"
+end
+
+* floor current when DONE rises
+let ifloor = @m.xdut.xstart.xmsink1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xstart.xmsink2.msky130_fd_pr__nfet_01v8_lvt[id]
+let done_at = -1
+meas tran done_at when v(done)=0.9 rise=1
+if done_at gt 0
+  let floor_at_done = -1
+  meas tran floor_at_done find ifloor at=$&done_at
+  let floor_ua = floor_at_done*1e6
+  echo "floor_ua = $&floor_ua"
+else
+  echo "floor_ua: DONE never rose, no figure"
+end
 .endc
 .end

@@ -17,7 +17,7 @@ Hantrim wake with supply injection throughout
 .csparam tstop = {tramp + 40u}
 
 .control
-save vref t0 t1 t2 t3 t4 t5
+save vref vdda_s t0 t1 t2 t3 t4 t5
 run
 let tend = time[length(time)-1]
 set complete = 1
@@ -30,6 +30,25 @@ meas tran vref_v avg v(vref) from=$&tfinal to=$&tend
 let code = (v(t0) gt 0.9) + 2*(v(t1) gt 0.9) + 4*(v(t2) gt 0.9) + 8*(v(t3) gt 0.9) + 16*(v(t4) gt 0.9) + 32*(v(t5) gt 0.9)
 meas tran trim_code find code at=$&tfinal
 set vref_noisy = "$&vref_v"
+
+* peak of VREF over one 100 ns window, with the supply source at or above
+* 1.62 V (1 uV for rounding); the window holds whole ripple periods
+linearize vref vdda_s
+let nwin = floor(100n/(time[1] - time[0]) + 0.5)
+let npts = length(time)
+if $complete eq 1
+  let vint = integ(v(vref))
+  let iend = npts - 1
+  let istart = npts - 1 - nwin
+  let vwin = (vint[$&nwin,$&iend] - vint[0,$&istart])/(time[$&nwin,$&iend] - time[0,$&istart])
+  let inrange = v(vdda_s)[$&nwin,$&iend] ge 1.619999
+  if vecmax(inrange) gt 0.5
+    let vref_peak_avg_v = vecmax(vwin * inrange)
+    echo "vref_peak_avg_v = $&vref_peak_avg_v"
+  else
+    echo "vref_peak_avg_v: supply never reached 1.62 V, no figure"
+  end
+end
 
 * quiet reference, with the step limit of a quiet wake
 alterparam ripple=0

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt hantrim_opamp VDDA VSSA TAIL D1 D2 INP INN TAPP TAPN VCMP VCMN VBG G1 G2
-+ VBN VBC IDAC CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ VBN VBC IDAC CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 FADE
 
 * ------------------------------------------------------------ input switches
 * Four identical lvt PMOS. Standard-Vt devices are nearly off at ss_cold
@@ -110,6 +110,14 @@ XDGN G2 CAL  G2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=
 * and SUPOK then rose at 1.35 V in the detect bench at tt.
 XCH  VDDA G2H sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 32 x 32 um MIM, 2 pF
 XRCH G2H  G2  VDDA sky130_fd_pr__res_high_po w=1 l=300  $ one 98 kOhm segment, 11 dB of gain margin at ff_hot; body on VDDA keeps G2 referred to VDDA
+
+* Hold bypass
+* While the start-up floor fades, XSCH shorts XRCH, so G2 is handed over
+* to 2.5 pF and not to its gate capacitance alone. Behind the resistor, the
+* first stage pulled G2 down 200 mV in 100 ns when the floor let go. FADE
+* is the floor's fade ramp from hantrim_startup, so the switch opens with
+* the floor, before CAL, and the loop settles with its zero again.
+XSCH G2H  FADE G2  VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt like the tie; about 10 kOhm against 98 kOhm
 
 * ------------------------------------------------------------ control
 XICAL CAL CALB VDDA VSSA hantrim_inv  $ CAL complement

@@ -2,7 +2,7 @@
 * hantrim_startup.spice  Core start-up and supply-good detector
 * ----------------------------------------------------------------------------
 
-.subckt hantrim_startup VDDA VSSA G2 VBG EN DONE SUPOK
+.subckt hantrim_startup VDDA VSSA G2 VBG EN DONE SUPOK VBL FADE
 
 * ============================================================================
 * Enable
@@ -78,15 +78,24 @@ XMdo_n   DONE  DONEB VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 * ============================================================================
 * G2 start-up clamp
 * ============================================================================
-* release delay
-* The floor is let go 1.2 to 2.4 us after DONE. At ff_hot DONE comes on the
-* ramp with VBG still rising on the floor, and a release at DONE let the
-* first stage pull G2 away while its tail current grew.
-XRdl     DONE  DLF   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 2 MOhm, 3.2 us with Cdl
-XCdl     DLF   VSSA  sky130_fd_pr__cap_mim_m3_1  w=28 l=28               $ 1.6 pF; release lands before CAL at ss_cold
-XMdlclr  DLF   ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cdl in 10 ns
-XMdl1_p  DLB   DLF   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
-XMdl1_n  DLB   DLF   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
+* fade ramp and release delay
+* FADE rises from DONE with 3.2 us and is the gate of XMtie, so the floor
+* fades over 1 to 2 us instead of being cut. A cut floor left G2 on its
+* gate capacitance while the first stage was wound up, and VREF peaked at
+* 1.28 to 1.31 V under supply ripple. DLS lags FADE by another 2 us and
+* cuts the replica and the multiplier once XMtie is off.
+XRdl     DONE  FADE  VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 2 MOhm, 3.2 us with Cdl
+XCdl     FADE  VSSA  sky130_fd_pr__cap_mim_m3_1  w=28 l=28               $ 1.6 pF; XMtie off about 2.5 us after DONE at tt
+XMdlclr  FADE  ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cdl in 10 ns
+* At the cut FADE is taken to VDDA. At ff_hot G2 sits 0.4 V under VDDA and
+* XMtie was still on when KR was cleared, which pulled G2 160 mV down.
+XMdlu1   DLU   PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ with XMdlu2, lifts Cdl in about 10 ns
+XMdlu2   FADE  ENB   DLU   VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ open in power-down, where XMdlclr holds FADE
+XRds     FADE  DLS   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 2 MOhm, 2 us with Cds
+XCds     DLS   VSSA  sky130_fd_pr__cap_mim_m3_1  w=22 l=22               $ 1 pF; cut lands 1 us after XMtie is off
+XMdsclr  DLS   ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cds in 10 ns
+XMdl1_p  DLB   DLS   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
+XMdl1_n  DLB   DLS   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
 XMdl2_p  DL    DLB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
 XMdl2_n  DL    DLB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
 
@@ -99,17 +108,23 @@ XMpd_n2  PD    ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 XMpi_p   PDB   PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
 XMpi_n   PDB   PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
 
-* Floor on G2. While PD is high, G2 is tied to the diode KR, a replica of
-* two MP_OUT units fed by the floor current, so G2 cannot fall below the
-* replica's gate voltage at that current plus what the first stage pulls.
-* Released with VBG still far below its final value, the first stage drives
-* G2 below its working point and VREF overshoots
-* (doc/failures/startup-clamp-release.md).
-XMrsw    RS    PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58  $ cuts the replica and the floor current at release; wide for a small drop
-XMrep1   KR    KR    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ MP_OUT unit, two at its working current
+* Floor on G2. Until the fade, G2 is tied to the diode KR, a replica of
+* five MP_OUT units fed by twice the multiplier current, so with the first
+* stage idle MP_OUT runs at 8/5 of the sink, 0.75 to 0.9 of its working
+* current, and VBG approaches its final value from below. Each nA that the
+* first stage pulls through the tie is 8/5 nA in MP_OUT. With two units,
+* a floor at 1.10 of the working current held VBG 80 mV high at ff_hot
+* through the fade, and the pull of 4 nA a nA overshot VREF to 1.29 V
+* before DONE at ss_rc_low (doc/failures/wake-peak-under-injection.md).
+XMrsw    RS    PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58  $ cuts the replica and the floor current at the cut; wide for a small drop
+XMrep1   KR    KR    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ MP_OUT unit, five for 8/5 of the sink in MP_OUT
 XMrep2   KR    KR    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ as above
-XMsink   KR    FG    VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of XMfn1, the floor current
-XMtie    G2    PDB   KR    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ lvt passes KR near 0.9 V at ss_cold; at w=1 the first stage pulled G2 40 mV through it
+XMrep3   KR    KR    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ as above
+XMrep4   KR    KR    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ as above
+XMrep5   KR    KR    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ as above
+XMsink1  KR    FG    VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of XMfn1; two carry the floor current
+XMsink2  KR    FG    VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as above
+XMtie    G2    FADE  KR    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ lvt passes KR near 0.9 V at ss_cold; at w=1 the first stage pulled G2 40 mV through it
 
 * After release, KR is taken to VSSA, so XMtie sees G2 as its source and a
 * reverse gate drive. Left near VDDA, KR made XMtie leak into G2 at ff_hot
@@ -143,6 +158,25 @@ XMfclr   FG    PDB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 XMfc     FU    FP    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy, lifts FU once the multiplier runs
 XRfu     FU    VSSA  VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 2 MOhm, pulls FU low while the multiplier is off
 XMfk     FG    FU    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ feeds FG while FU is low
+
+* Tail bound
+* VBL is the gate of XLN in the VBN leg of hantrim_bias, which passes the
+* copy of G2 into the VBN diode up to the floor current and no further. The
+* op-amp tail is two VBN units, so it cannot exceed twice the floor current
+* however far the first stage pulls G2. XMbr and XMbn replicate XLN and the
+* VBN diode at that current. After the cut, VBL is taken slowly to VDDA and
+* XLN passes the copy in full.
+XMbp     LQ    FP    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ MP_OUT unit, copy of the floor current
+* Without XMbq, VBL fed RS backwards through XMbp after the cut, and the
+* replica and XMkclr held VBL low enough at ss_cold to bound the settled tail.
+XMbq     VBL   PDB   LQ    VDDA  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ opens at the cut, blocks the path back into RS
+XMbr     VBL   VBL   LM    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ replica of XLN
+XMbn     LM    LM    LS    VSSA  sky130_fd_pr__nfet_01v8_lvt w=2    l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ replica of the VBN diode, bias unit
+XMbsw    LS    PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ under 1 mV at the floor current, so the bound moves under 3 %
+* VBL is lifted over about 1 us. XLN's gate charge kicked VBN by 3 mV
+* when VBL rose in 0.2 us, and the tail pulled VREF 6 mV up just before CAL.
+XMbu     VBL   PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, about 0.7 uA into Cbl
+XCbl     VBL   VSSA  sky130_fd_pr__cap_mim_m3_1  w=32 l=32               $ 2 pF, sets the rise of VBL with XMbu
 
 * ============================================================================
 * Supply-good comparator

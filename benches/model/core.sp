@@ -46,9 +46,9 @@ XRES  vbg tapp_r x tapn y z vref 0 hantrim_res
 Vq1   x xe 0
 Vq2   z ze 0
 XPNP  xe ze 0 hantrim_pnp
-XAMP  vdda 0 tail d1 d2 inp inn tapp tapn vcm vcm vbg g1 g2 vbn vbc idac cal t0 t1 t2 t3 t4 t5 hantrim_opamp
-XBIAS vdda 0 g2 vbg vbn vbc vcm idac en enb hantrim_bias
-XSTART vdda 0 g2 vbg en done supok hantrim_startup
+XAMP  vdda 0 tail d1 d2 inp inn tapp tapn vcm vcm vbg g1 g2 vbn vbc idac cal t0 t1 t2 t3 t4 t5 fade hantrim_opamp
+XBIAS vdda 0 g2 vbg vbn vbc vcm idac en enb vbl hantrim_bias
+XSTART vdda 0 g2 vbg en done supok vbl fade hantrim_startup
 XCMP  vdda 0 g1 vbn rst cal cmp hantrim_cmp
 Cload vref 0 10p
 .nodeset v(xbias.rt)=1.24 v(xbias.pg)=1.2 v(xbias.vbr)=0.63 v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=0.97 v(tapn)=0.97 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.675 v(z)=0.62
