@@ -31,7 +31,7 @@ Cload vref 0 10p
 .csparam tend = {tramp + 20u}
 
 .control
-save vref done
+save vref done vdda
 save @m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xstart.xmsink1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstart.xmsink2.msky130_fd_pr__nfet_01v8_lvt[id]
 run
@@ -47,10 +47,12 @@ else
   echo "tail_peak_ratio: no settled tail current, no figure"
 end
 
-* floor current when DONE rises
+* floor current when DONE rises, as a logic level of VDDA above 0.6 V
+* On the 1 ms ramp DONE passes 0.9 V only after the floor has been cut.
 let ifloor = @m.xdut.xstart.xmsink1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xstart.xmsink2.msky130_fd_pr__nfet_01v8_lvt[id]
+let done_level = v(done)/(v(vdda)+1m) * (v(vdda) gt 0.6)
 let done_at = -1
-meas tran done_at when v(done)=0.9 rise=1
+meas tran done_at when done_level=0.5 rise=1
 if done_at gt 0
   let floor_at_done = -1
   meas tran floor_at_done find ifloor at=$&done_at

@@ -110,7 +110,7 @@ XMpi_n   PDB   PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 
 * Floor on G2. Until the fade, G2 is tied to the diode KR, a replica of
 * five MP_OUT units fed by twice the multiplier current, so with the first
-* stage idle MP_OUT runs at 8/5 of the sink, 0.75 to 0.9 of its working
+* stage idle MP_OUT runs at 8/5 of the sink, 0.69 to 0.84 of its working
 * current, and VBG approaches its final value from below. Each nA that the
 * first stage pulls through the tie is 8/5 nA in MP_OUT. With two units,
 * a floor at 1.10 of the working current held VBG 80 mV high at ff_hot
@@ -151,7 +151,7 @@ XMfn6    FP    FG    FB    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.
 XMfn7    FP    FG    FB    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as above
 XMfn8    FP    FG    FB    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as above
 XMfn9    FP    FG    FB    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as above
-XRfb     FB    VSSA  VSSA  sky130_fd_pr__res_high_po     w=0.35 l=52     $ 0.96 to 1.10 of the working current, ss_cold to ff_hot
+XRfb     FB    VSSA  VSSA  sky130_fd_pr__res_high_po     w=0.35 l=52     $ MP_OUT on the floor at 0.69 to 0.84 of its working current, ss_cold to ff_hot
 XMfclr   FG    PDB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ holds the multiplier off after release
 
 * multiplier start-up, off once FU follows RS
@@ -161,18 +161,18 @@ XMfk     FG    FU    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.
 
 * Tail bound
 * VBL is the gate of XLN in the VBN leg of hantrim_bias, which passes the
-* copy of G2 into the VBN diode up to the floor current and no further. The
-* op-amp tail is two VBN units, so it cannot exceed twice the floor current
-* however far the first stage pulls G2. XMbr and XMbn replicate XLN and the
-* VBN diode at that current. After the cut, VBL is taken slowly to VDDA and
-* XLN passes the copy in full.
-XMbp     LQ    FP    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ MP_OUT unit, copy of the floor current
+* copy of G2 into the VBN diode up to the multiplier current and no
+* further. The op-amp tail is two VBN units, so it stays near twice that
+* current however far the first stage pulls G2. XMbr and XMbn replicate XLN
+* and the VBN diode at the multiplier current. After the cut, VBL is taken
+* slowly to VDDA and XLN passes the copy in full.
+XMbp     LQ    FP    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ MP_OUT unit, copy of the multiplier current
 * Without XMbq, VBL fed RS backwards through XMbp after the cut, and the
 * replica and XMkclr held VBL low enough at ss_cold to bound the settled tail.
 XMbq     VBL   PDB   LQ    VDDA  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ opens at the cut, blocks the path back into RS
 XMbr     VBL   VBL   LM    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ replica of XLN
 XMbn     LM    LM    LS    VSSA  sky130_fd_pr__nfet_01v8_lvt w=2    l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ replica of the VBN diode, bias unit
-XMbsw    LS    PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ under 1 mV at the floor current, so the bound moves under 3 %
+XMbsw    LS    PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ under 1 mV at the multiplier current, so the bound moves under 3 %
 * VBL is lifted over about 1 us. XLN's gate charge kicked VBN by 3 mV
 * when VBL rose in 0.2 us, and the tail pulled VREF 6 mV up just before CAL.
 XMbu     VBL   PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, about 0.7 uA into Cbl

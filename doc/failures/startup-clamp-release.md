@@ -158,3 +158,7 @@ The settle is now 32 clocks and the hold after CAL 32 clocks (doc/failures/cal-h
 ## On the merged design
 
 On 977ff53 (this floor, the hold repair of hantrim_opamp and the enlarged pnp and resistor arrays, leaves extracted) the wake bench gave a peak of 1.2067, 1.2359 and 1.2327 V at tt, ss_cold and ff_hot, with VALID at 19.85, 23.23 and 16.73 us.
+
+## Faded floor and tail bound
+
+The cut at DL is replaced by a fade. XMtie is driven by FADE, DONE through 2 MOhm and 1.6 pF, and the replica, the multiplier and the tail bound are cut at DLS, about 2 us later, when FADE is also lifted to VDDA. The replica is five MP_OUT units fed by two multiplier units, and the op-amp tail is bounded at the multiplier current in the VBN leg. The reasons, the attempts and the figures are in doc/failures/wake-peak-under-injection.md.

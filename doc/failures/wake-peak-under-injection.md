@@ -14,8 +14,29 @@ At ff_hot the peak comes 0.5 us after the floor on G2 is released (quiet wake: r
 
 ## 2. Cause
 
-Not established. The overshoot follows the release of the start-up floor, when the first stage takes G2 over from the floor while it is still recovering from the start-up. Rectification of the ripple in the first stage during that recovery is the likely mechanism, since the quiet wake at the same corner peaks 70 mV lower, but no probe separated it.
+The floor tied G2 to a replica of two MP_OUT units, while the op-amp tail was two VBN units fed from a copy of G2. Each nA that the first stage pulled through the tie became 4 nA in MP_OUT, and the tail grew with it by 4 x 2/8, a loop of gain near 1. The first stage wound up while the floor held, and at the release G2 saw only its gate capacitance, because the 2 pF hold capacitor sat behind 98 kOhm. The ripple adds to that pull, which is why the noisy wakes peaked 40 to 70 mV above the quiet ones. The same pull overshot VREF to 1.28 V before DONE in the quiet wake at the crossing ss_rc_low.
 
-## 3. Status
+## 3. Repair
 
-No fix has been tried. No row of the specification or of the project judges the peak under injection, and the final VREF meets wake_under_injection at every corner (at most 0.176 %). The item stands in signoff/pending as wake_peak_under_injection. The 100 MHz and 1 GHz wakes were not examined this way.
+The repair has three parts.
+
+1. The tail is bounded independently of G2. The copy of G2 in the VBN leg (XPN in hantrim_bias) reaches the VBN diode through XLN, whose gate VBL is set in hantrim_startup by a replica of XLN stacked on a replica of the diode and fed by one MP_OUT unit copy of the floor multiplier. XLN saturates once the diode carries the multiplier current, so VBN, and with it the two tail units, cannot pass that level however far G2 is pulled. In settled operation XLN sits in triode under XPN's drain and costs the copy nothing. The multiplier is cut with the replica, and VBL is then taken to VDDA over about 1 us (XMbu into 2 pF), so XLN passes the copy in full.
+2. The floor fades. XMtie is driven by FADE, DONE through 2 MOhm into 1.6 pF, so its drive falls over 1 to 2 us instead of being cut. The replica, the multiplier and the bound are cut about 2 us later (DLS), and FADE is then lifted to VDDA so no tie current is left when KR is cleared. The replica is five MP_OUT units fed by two multiplier units, so MP_OUT idles on the floor at 8/5 of the sink, below its working current, and the first stage's pull counts 8/5 and not 4 in MP_OUT.
+3. The hold capacitor acts on G2 directly while the floor fades. XSCH, a pfet gated by FADE, shorts XRCH until XMtie turns off, and the loop then settles with its zero near 0.8 MHz, as in the stb and psrr benches.
+
+The new nets change three port lists: VBL is added to hantrim_bias and hantrim_startup, and FADE to hantrim_startup and hantrim_opamp.
+
+## 4. Attempts
+
+Attempts 1 and 2 were run with `signoff sim signoff/hantrim.toml wake` (and sweeps/hantrim_crossings.toml for ss_rc_low) on the working tree ahead of f98c3f9, leaves extracted. Attempts 3 to 5 were run in ngspice on the wake decks that signoff wrote for attempt 2, with the circuits replaced (leaves extracted). Each cell gives vref_peak_v of the quiet wake, with valid_us or valid_err_mv where one of them missed or moved.
+
+| Attempt | Change | tt | ss_cold | ff_hot | ss_rc_low |
+|---------|--------|----|---------|--------|-----------|
+| 1 | bound with XLN as a bias unit, floor fade on XMtie, hold capacitor directly on G2 without XRCH, two replica units | 1.2210 V | 1.2462 V | 1.7217 V, valid_err 2.86 mV | 1.2911 V |
+| 2 | as 1, FADE lifted at the cut, XRCH back with the bypass XSCH | 1.2206 V | | 1.2786 V, valid_err 1.25 mV | |
+| 3 | as 2, four replica units, two sink units | | | 1.3017 V | 1.2425 V |
+| 4 | as 2, five replica units, two sink units | 1.2045 V | 1.2029 V, valid 24.10 us | 1.2071 V, valid_err 1.07 mV | |
+| 5 | as 4, XLN and its replica at w=1 l=4, 2 pF on VBL | | | 1.2057 V, valid_err 0.42 mV | 1.2034 V |
+
+In attempt 1 XMtie was still on at ff_hot when the cut cleared KR, because G2 sits 0.4 V under VDDA there and FADE had not yet passed G2 less a threshold. KR pulled G2 160 mV down and VBG rose to 1.75 V. With the hold capacitor directly on G2 the loop also rang at about 500 kHz for 8 us after CAL. An earlier run of attempt 1 named the bottom of the replica stack BS, the node of the supply-good NOR, and SUPOK waited for the cut. In attempt 2 the floor, at 1.10 of the working current at ff_hot, held VBG 80 mV high through the longer fade. Four replica units halve the pull's gain and cured ss_rc_low, but left the floor at ff_hot as high. With five units the floor sits at 0.77 to 0.88 of the working current, and the remaining miss at ff_hot came from the rise of VBL at the cut, 1.7 us before CAL: XLN's gate charge kicked VBN, the tail pulled G2 7 mV down and CAL held it there. A quarter of the gate area and twice the capacitance on VBL removed it.
+
