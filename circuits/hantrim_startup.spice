@@ -89,8 +89,10 @@ XCdl     FADE  VSSA  sky130_fd_pr__cap_mim_m3_1  w=28 l=28               $ 1.6 p
 XMdlclr  FADE  ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cdl in 10 ns
 * At the cut FADE is taken to VDDA. At ff_hot G2 sits 0.4 V under VDDA and
 * XMtie was still on when KR was cleared, which pulled G2 160 mV down.
-XMdlu1   DLU   PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ with XMdlu2, lifts Cdl in about 10 ns
-XMdlu2   FADE  ENB   DLU   VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ open in power-down, where XMdlclr holds FADE
+* At L 0.15 XMdlu2 leaked about 250 nA at ff_hot in power-down, with the
+* whole supply across it.
+XMdlu1   DLU   PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ with XMdlu2, lifts Cdl in about 30 ns
+XMdlu2   FADE  ENB   DLU   VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ open in power-down, where XMdlclr holds FADE
 XRds     FADE  DLS   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 2 MOhm, 2 us with Cds
 XCds     DLS   VSSA  sky130_fd_pr__cap_mim_m3_1  w=22 l=22               $ 1 pF; cut lands 1 us after XMtie is off
 XMdsclr  DLS   ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cds in 10 ns
@@ -172,10 +174,11 @@ XMbp     LQ    FP    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.
 XMbq     VBL   PDB   LQ    VDDA  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ opens at the cut, blocks the path back into RS
 XMbr     VBL   VBL   LM    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ replica of XLN
 XMbn     LM    LM    LS    VSSA  sky130_fd_pr__nfet_01v8_lvt w=2    l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ replica of the VBN diode, bias unit
-XMbsw    LS    PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ under 1 mV at the multiplier current, so the bound moves under 3 %
+XMbsw    LS    PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ about 1 mV at the multiplier current, so the bound moves under 4 %; L for low leakage hot
 * VBL is lifted over about 1 us. XLN's gate charge kicked VBN by 3 mV
 * when VBL rose in 0.2 us, and the tail pulled VREF 6 mV up just before CAL.
-XMbu     VBL   PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, about 0.7 uA into Cbl
+XMbu     VBL   PD    BU    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, about 0.7 uA into Cbl
+XMbuen   BU    ENB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ open in power-down, so VBL falls and the stack cannot leak through XMbsw
 XCbl     VBL   VSSA  sky130_fd_pr__cap_mim_m3_1  w=32 l=32               $ 2 pF, sets the rise of VBL with XMbu
 
 * ============================================================================
