@@ -42,25 +42,38 @@ In attempt 1 XMtie was still on at ff_hot when the cut cleared KR, because G2 si
 
 ## 5. Results
 
-Attempt 5 is commit 563db81, and the commits after it change only comments, documents and how the startup bench times DONE. The figures below come from `signoff sim signoff/hantrim.toml BENCH --corner CORNER` (sweeps/hantrim_crossings.toml for ss_rc_low) on 563db81 or 5901f49, leaves extracted. The wake_noisy runs were made one frequency at a time with `--at fin=1e7` or `--at fin=1e8`.
+Attempt 5 is commit 563db81. The commits after it up to 1575cd8 change comments, documents and how the startup bench times DONE, so they carry the same circuits, and c5e2da3 lengthens three switches and lets VBL fall in power-down, for the power-down current (below). The figures below come from `signoff sim signoff/hantrim.toml BENCH --corner CORNER` (sweeps/hantrim_crossings.toml for ss_rc_low), leaves extracted, on the commit given in the last column. The wake_noisy runs were made one frequency at a time with `--at fin=1e7` or `--at fin=1e8`.
 
-| Figure | tt | ss_cold | ff_hot | Before, CI run of 0d2c83e |
-|--------|----|---------|--------|---------------------------|
-| wake.vref_peak_v | 1.2025 V | 1.2014 V | 1.2057 V | 1.212, 1.239, 1.236 V |
-| wake.valid_us | 20.23 us | 24.23 us | 16.35 us | 19.9, 23.2, 17.0 us |
-| wake.wake_us | 16.24 us | 21.23 us | 15.98 us | 17.4, 20.8, 16.7 us |
-| wake.valid_err_mv | 0.08 mV | 0.00 mV | 0.41 mV | |
-| wake_noisy.vref_peak_avg_v, 10 MHz | 1.2048 V | 1.2044 V | 1.2090 V | 1.283, 1.244, 1.307 V |
-| wake_noisy.shift_pct, 10 MHz | 0.0014 % | 0.159 % | 0.0008 % | |
-| startup.tail_peak_ratio, 5 us and 1 ms | 1.009, 1.066 | 1.000, 1.023 | 1.018, 1.123 | |
-| startup.floor_ua, 5 us ramp | 3.78 uA | 2.71 uA | 4.49 uA | |
-| stb.pm_deg, 1 pF and 10 pF | 68.9, 70.2 deg | 72.8, 73.4 deg | 62.8, 63.7 deg | 68.9, 70.2; 72.8, 73.4; 62.8, 63.7 deg |
-| psrr.psrr_db | 36.8 dB | 35.0 dB | 33.3 dB | 37.5, 35.2, 34.2 dB |
+| Figure | tt | ss_cold | ff_hot | Before, CI run of 0d2c83e | Commit |
+|--------|----|---------|--------|---------------------------|--------|
+| wake.vref_peak_v | 1.2025 V | 1.2014 V | 1.2053 V | 1.212, 1.239, 1.236 V | c5e2da3 |
+| wake.valid_us | 20.23 us | 24.23 us | 16.35 us | 19.9, 23.2, 17.0 us | c5e2da3 |
+| wake.wake_us | 16.23 us | 21.27 us | 15.79 us | 17.4, 20.8, 16.7 us | c5e2da3 |
+| wake.valid_err_mv | 0.08 mV | 0.00 mV | 0.26 mV | | c5e2da3 |
+| wake_noisy.vref_peak_avg_v, 10 MHz | 1.2048 V | 1.2044 V | 1.2090 V | 1.283, 1.244, 1.307 V | 563db81 |
+| wake_noisy.vref_peak_avg_v, 100 MHz | 1.2026 V | 1.2017 V | 1.2153 V | | 5901f49, 1575cd8, c5e2da3 |
+| wake_noisy.shift_pct, 10 MHz and 100 MHz | 0.0014, 0.152 % | 0.159, 0.027 % | 0.0008, 0.178 % | at most 0.176 % | as the two rows above |
+| startup.tail_peak_ratio, 5 us and 1 ms | 1.008, 1.066 | 1.000, 1.023 | 1.017, 1.122 | | c5e2da3 |
+| startup.floor_ua, 5 us ramp | 3.78 uA | 2.71 uA | 4.49 uA | | c5e2da3 |
+| stb.pm_deg, 1 pF and 10 pF | 68.9, 70.2 deg | 72.8, 73.4 deg | 62.8, 63.7 deg | the same | 5901f49 |
+| psrr.psrr_db | 36.8 dB | 35.0 dB | 33.3 dB | 37.5, 35.2, 34.2 dB | 5901f49 |
+| detect.supok_up_v, done_refires | 1.534 V, 0 | 1.537 V, 0 | 1.520 V, 0 | | 5901f49 |
+| powerdown.ipd_na | | | 141.8 nA | 122 nA | c5e2da3 |
 
 At the crossing ss_rc_low the quiet wake peaks at 1.2035 V, with VALID at 20.10 us, against 1.282 V before. The trim code is 31 in every quiet wake.
 
-The bound itself was shown in ngspice on the startup decks of these runs, with 6 uA pulled from G2 for 0.6 us between DONE and the cut (a probe source, not part of the design). G2 fell by 0.2 to 0.5 V and the tail rose to 1.29, 1.12 and 1.39 times its settled current at tt, ss_cold and ff_hot. The same pull after the cut, with XLN passing the copy in full, took the tail at tt to 3.4 times. At tt the conductance of XMtie fell from 90 % to 10 % of its value at DONE in 1.5 us, and to 1 % in 2.3 us, and the cut came 4.4 us after DONE. At ff_hot, where G2 sits highest, 10 to 20 % of it was still left at the cut, 3.7 us after DONE.
+The bound itself was shown in ngspice on the startup decks of 5901f49, with 6 uA pulled from G2 for 0.6 us between DONE and the cut (a probe source, not part of the design). G2 fell by 0.2 to 0.5 V and the tail rose to 1.29, 1.12 and 1.39 times its settled current at tt, ss_cold and ff_hot. The same pull after the cut, with XLN passing the copy in full, took the tail at tt to 3.4 times. The fade was read from the conductance of XMtie in the same decks without the probe source (c5e2da3). Its times after DONE are given below.
+
+| Corner | Conductance at DONE | 90 % | 10 % | 1 % | Cut |
+|--------|---------------------|------|------|-----|-----|
+| tt      | 382 uS | 0.11 us | 1.64 us | 2.43 us | 4.41 us |
+| ss_cold | 86 uS  | 0.04 us | 0.54 us | 0.92 us | 5.40 us |
+| ff_hot  | 234 uS | 1.86 us | 19 % left at the cut | | 3.92 us |
+
+The fade therefore lasts at least 1 us only at tt. XMtie turns off when FADE passes G2 less a threshold, and G2 sits 0.55 V under VDDA at ss_cold and 0.4 V under it at ff_hot, so the same RC ramp crosses that point within 0.5 us of DONE at ss_cold and has not finished at the cut at ff_hot. A ramp referred to G2 rather than to VSSA would make it the same at every corner, and was not tried.
 
 VALID at ss_cold comes 1 us later than before, because the floor now holds MP_OUT at 0.69 of its working current there and the core-alive trip comes later. The cut falls 0.3 us before CAL at ss_cold, so VBL is still rising during the first clocks of the search. PSRR at 1 MHz lost 0.2 to 0.9 dB.
 
-On the 1 ms ramp DONE rises at a VDDA of 0.6 to 0.84 V at ff_hot and tt, before the multiplier has the headroom to run, so the startup bench reads a floor current of 0 and 0.066 uA there (2.06 uA at ss_cold), and the floor is cut before it has done anything. The core starts by itself on that ramp (VREF 1.1949 to 1.2001 V in the same runs), so the floor_current row holds the 5 us ramp only.
+With XMdlu1 and XMdlu2 at L 0.15, the power-down current at ff_hot was 370 nA, because XMdlu2 holds the whole supply in power-down. At L 0.5 it is 141.8 nA, 20 nA above the figure before the repair.
+
+On the 1 ms ramp DONE rises at a VDDA of 0.6 to 0.84 V at ff_hot and tt, before the multiplier has the headroom to run, so the startup bench reads a floor current near 0 and 0.066 uA there (2.06 uA at ss_cold), and the floor is cut before it has done anything. The core starts by itself on that ramp (VREF 1.1949 to 1.2001 V in the same runs), so the floor_current row holds the 5 us ramp only.
