@@ -17,9 +17,10 @@ XPG2 G2 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 * ------------------------------------------------------------ VBN
 XPN  PN  G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MP_OUT unit copy, about 0.9 uA
 * Tail bound. During the wake XLN saturates once the VBN diode carries the
-* start-up floor current (VBL from hantrim_startup), so the op-amp tail
-* stays under 1.5 times its settled current whatever G2 does. In settled
-* operation it sits in triode under XPN's drain and costs the copy nothing.
+* current of the start-up floor multiplier (VBL from hantrim_startup), so
+* the op-amp tail stays under 1.5 times its settled current whatever G2
+* does. After the wake it sits in triode under XPN's drain and costs the
+* copy nothing.
 XLN  PN  VBL VBN VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to XMbr in hantrim_startup; a quarter of a bias unit's gate charge
 * Floor from VBG through 2 MOhm, about 0.3 uA. Without it a large move
 * of G2 (start-up overshoot, injection) starves the tail below the trim

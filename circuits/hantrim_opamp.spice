@@ -113,8 +113,8 @@ XRCH G2H  G2  VDDA sky130_fd_pr__res_high_po w=1 l=300  $ one 98 kOhm segment, 1
 
 * Hold bypass
 * While the start-up floor fades, XSCH shorts XRCH, so G2 is handed over
-* to 2.5 pF and not to its gate capacitance alone. Behind the resistor, the
-* first stage pulled G2 down 200 mV in 100 ns when the floor let go. FADE
+* to 2.5 pF and not to its gate capacitance alone. Behind the resistor, 2.7
+* uA of tail current could move G2 by 265 mV in 100 ns at the release. FADE
 * is the floor's fade ramp from hantrim_startup, so the switch opens with
 * the floor, before CAL, and the loop settles with its zero again.
 XSCH G2H  FADE G2  VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt like the tie; about 10 kOhm against 98 kOhm
