@@ -59,6 +59,8 @@ Attempt 5 is commit 563db81. The commits after it up to 1575cd8 change comments,
 | psrr.psrr_db | 36.8 dB | 35.0 dB | 33.3 dB | 37.5, 35.2, 34.2 dB | 5901f49 |
 | detect.supok_up_v, done_refires | 1.534 V, 0 | 1.537 V, 0 | 1.520 V, 0 | | 5901f49 |
 | powerdown.ipd_na | | | 141.8 nA | 122 nA | c5e2da3 |
+| enwake.wake_us, EN low 2 us and 20 us | 12.36, 14.00 us | 15.82, 18.51 us | 15.00, 15.73 us | | c5e2da3 |
+| enwake.vref_v | 1.2021 V | 1.2014 V | 1.1969 V | | c5e2da3 |
 
 At the crossing ss_rc_low the quiet wake peaks at 1.2035 V, with VALID at 20.10 us, against 1.282 V before. The trim code is 31 in every quiet wake.
 
