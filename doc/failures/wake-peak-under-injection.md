@@ -14,8 +14,68 @@ At ff_hot the peak comes 0.5 us after the floor on G2 is released (quiet wake: r
 
 ## 2. Cause
 
-Not established. The overshoot follows the release of the start-up floor, when the first stage takes G2 over from the floor while it is still recovering from the start-up. Rectification of the ripple in the first stage during that recovery is the likely mechanism, since the quiet wake at the same corner peaks 70 mV lower, but no probe separated it.
+The floor tied G2 to a replica of two MP_OUT units, while the op-amp tail was two VBN units fed from a copy of G2. Each nA that the first stage pulled through the tie became 4 nA in MP_OUT, and the tail grew with it by 4 x 2/8, a loop of gain near 1. The first stage wound up while the floor held, and at the release G2 saw only its gate capacitance, because the 2 pF hold capacitor sat behind 98 kOhm. The ripple adds to that pull, which is why the noisy wakes peaked 40 to 70 mV above the quiet ones. The same pull overshot VREF to 1.28 V before DONE in the quiet wake at the crossing ss_rc_low.
 
-## 3. Status
+## 3. Repair
 
-No fix has been tried. No row of the specification or of the project judges the peak under injection, and the final VREF meets wake_under_injection at every corner (at most 0.176 %). The item stands in signoff/pending as wake_peak_under_injection. The 100 MHz and 1 GHz wakes were not examined this way.
+The repair has three parts.
+
+1. The tail is bounded independently of G2. The copy of G2 in the VBN leg (XPN in hantrim_bias) reaches the VBN diode through XLN, whose gate VBL is set in hantrim_startup by a replica of XLN stacked on a replica of the diode and fed by one MP_OUT unit copy of the floor multiplier. XLN saturates once the diode carries the multiplier current, so VBN, and with it the two tail units, cannot pass that level however far G2 is pulled. In settled operation XLN sits in triode under XPN's drain and costs the copy nothing. The multiplier is cut with the replica, and VBL is then taken to VDDA over about 1 us (XMbu into 2 pF), so XLN passes the copy in full.
+2. The floor fades. XMtie is driven by FADE, DONE through 2 MOhm into 1.6 pF, so its drive falls over 1 to 2 us instead of being cut. The replica, the multiplier and the bound are cut about 2 us later (DLS), and FADE is then lifted to VDDA so no tie current is left when KR is cleared. The replica is five MP_OUT units fed by two multiplier units, so MP_OUT idles on the floor at 8/5 of the sink, below its working current, and the first stage's pull counts 8/5 and not 4 in MP_OUT.
+3. The hold capacitor acts on G2 directly while the floor fades. XSCH, a pfet gated by FADE, shorts XRCH until XMtie turns off, and the loop then settles with its zero near 0.8 MHz, as in the stb and psrr benches.
+
+The new nets change three port lists: VBL is added to hantrim_bias and hantrim_startup, and FADE to hantrim_startup and hantrim_opamp.
+
+## 4. Attempts
+
+Attempts 1 and 2 were run with `signoff sim signoff/hantrim.toml wake` (and sweeps/hantrim_crossings.toml for ss_rc_low) on the working tree ahead of f98c3f9, leaves extracted. Attempts 3 to 5 were run in ngspice on the wake decks that signoff wrote for attempt 2, with the circuits replaced (leaves extracted). Each cell gives vref_peak_v of the quiet wake, with valid_us or valid_err_mv where one of them missed or moved.
+
+| Attempt | Change | tt | ss_cold | ff_hot | ss_rc_low |
+|---------|--------|----|---------|--------|-----------|
+| 1 | bound with XLN as a bias unit, floor fade on XMtie, hold capacitor directly on G2 without XRCH, two replica units | 1.2210 V | 1.2462 V | 1.7217 V, valid_err 2.86 mV | 1.2911 V |
+| 2 | as 1, FADE lifted at the cut, XRCH back with the bypass XSCH | 1.2206 V | | 1.2786 V, valid_err 1.25 mV | |
+| 3 | as 2, four replica units, two sink units | | | 1.3017 V | 1.2425 V |
+| 4 | as 2, five replica units, two sink units | 1.2045 V | 1.2029 V, valid 24.10 us | 1.2071 V, valid_err 1.07 mV | |
+| 5 | as 4, XLN and its replica at w=1 l=4, 2 pF on VBL | | | 1.2057 V, valid_err 0.42 mV | 1.2034 V |
+
+In attempt 1 XMtie was still on at ff_hot when the cut cleared KR, because G2 sits 0.4 V under VDDA there and FADE had not yet passed G2 less a threshold. KR pulled G2 160 mV down and VBG rose to 1.75 V. With the hold capacitor directly on G2 the loop also rang at about 500 kHz for 8 us after CAL. An earlier run of attempt 1 named the bottom of the replica stack BS, the node of the supply-good NOR, and SUPOK waited for the cut. In attempt 2 the floor, at 1.10 of the working current at ff_hot, held VBG 80 mV high through the longer fade. Four replica units halve the pull's gain and cured ss_rc_low, but left the floor at ff_hot as high. With five units the floor sits at 0.77 to 0.88 of the working current, and the remaining miss at ff_hot came from the rise of VBL at the cut, 1.7 us before CAL: XLN's gate charge kicked VBN, the tail pulled G2 7 mV down and CAL held it there. A quarter of the gate area and twice the capacitance on VBL removed it.
+
+## 5. Results
+
+Attempt 5 is commit 563db81. The commits after it up to 1575cd8 change comments, documents and how the startup bench times DONE, so they carry the same circuits, and c5e2da3 lengthens three switches and lets VBL fall in power-down, for the power-down current (below). The figures below come from `signoff sim signoff/hantrim.toml BENCH --corner CORNER` (sweeps/hantrim_crossings.toml for ss_rc_low), leaves extracted, on the commit given in the last column. The wake_noisy runs were made one frequency at a time with `--at fin=1e7` or `--at fin=1e8`.
+
+| Figure | tt | ss_cold | ff_hot | Before, CI run of 0d2c83e | Commit |
+|--------|----|---------|--------|---------------------------|--------|
+| wake.vref_peak_v | 1.2025 V | 1.2014 V | 1.2053 V | 1.212, 1.239, 1.236 V | c5e2da3 |
+| wake.valid_us | 20.23 us | 24.23 us | 16.35 us | 19.9, 23.2, 17.0 us | c5e2da3 |
+| wake.wake_us | 16.23 us | 21.27 us | 15.79 us | 17.4, 20.8, 16.7 us | c5e2da3 |
+| wake.valid_err_mv | 0.08 mV | 0.00 mV | 0.26 mV | | c5e2da3 |
+| wake_noisy.vref_peak_avg_v, 10 MHz | 1.2048 V | 1.2044 V | 1.2090 V | 1.283, 1.244, 1.307 V | 563db81 |
+| wake_noisy.vref_peak_avg_v, 100 MHz | 1.2026 V | 1.2017 V | 1.2153 V | | 5901f49, 1575cd8, c5e2da3 |
+| wake_noisy.shift_pct, 10 MHz and 100 MHz | 0.0014, 0.152 % | 0.159, 0.027 % | 0.0008, 0.178 % | at most 0.176 % | as the two rows above |
+| startup.tail_peak_ratio, 5 us and 1 ms | 1.008, 1.066 | 1.000, 1.023 | 1.017, 1.122 | | c5e2da3 |
+| startup.floor_ua, 5 us ramp | 3.78 uA | 2.71 uA | 4.49 uA | | c5e2da3 |
+| stb.pm_deg, 1 pF and 10 pF | 68.9, 70.2 deg | 72.8, 73.4 deg | 62.8, 63.7 deg | the same | 5901f49 |
+| psrr.psrr_db | 36.8 dB | 35.0 dB | 33.3 dB | 37.5, 35.2, 34.2 dB | 5901f49 |
+| detect.supok_up_v, done_refires | 1.534 V, 0 | 1.537 V, 0 | 1.520 V, 0 | | 5901f49 |
+| powerdown.ipd_na | | | 141.8 nA | 122 nA | c5e2da3 |
+| enwake.wake_us, EN low 2 us and 20 us | 12.36, 14.00 us | 15.82, 18.51 us | 15.00, 15.73 us | | c5e2da3 |
+| enwake.vref_v | 1.2021 V | 1.2014 V | 1.1969 V | | c5e2da3 |
+
+At the crossing ss_rc_low the quiet wake peaks at 1.2035 V, with VALID at 20.10 us, against 1.282 V before. The trim code is 31 in every quiet wake.
+
+The bound itself was shown in ngspice on the startup decks of 5901f49, with 6 uA pulled from G2 for 0.6 us between DONE and the cut (a probe source, not part of the design). G2 fell by 0.2 to 0.5 V and the tail rose to 1.29, 1.12 and 1.39 times its settled current at tt, ss_cold and ff_hot. The same pull after the cut, with XLN passing the copy in full, took the tail at tt to 3.4 times. The fade was read from the conductance of XMtie in the same decks without the probe source (c5e2da3). Its times after DONE are given below.
+
+| Corner | Conductance at DONE | 90 % | 10 % | 1 % | Cut |
+|--------|---------------------|------|------|-----|-----|
+| tt      | 382 uS | 0.11 us | 1.64 us | 2.43 us | 4.41 us |
+| ss_cold | 86 uS  | 0.04 us | 0.54 us | 0.92 us | 5.40 us |
+| ff_hot  | 234 uS | 1.86 us | 19 % left at the cut | | 3.92 us |
+
+The fade therefore lasts at least 1 us only at tt. XMtie turns off when FADE passes G2 less a threshold, and G2 sits 0.55 V under VDDA at ss_cold and 0.4 V under it at ff_hot, so the same RC ramp crosses that point within 0.5 us of DONE at ss_cold and has not finished at the cut at ff_hot. A ramp referred to G2 rather than to VSSA would make it the same at every corner, and was not tried.
+
+VALID at ss_cold comes 1 us later than before, because the floor now holds MP_OUT at 0.69 of its working current there and the core-alive trip comes later. The cut falls 0.3 us before CAL at ss_cold, so VBL is still rising during the first clocks of the search. PSRR at 1 MHz lost 0.2 to 0.9 dB.
+
+With XMdlu1 and XMdlu2 at L 0.15, the power-down current at ff_hot was 370 nA, because XMdlu2 holds the whole supply in power-down. At L 0.5 it is 141.8 nA, 20 nA above the figure before the repair.
+
+On the 1 ms ramp DONE rises at a VDDA of 0.6 to 0.84 V at ff_hot and tt, before the multiplier has the headroom to run, so the startup bench reads a floor current near 0 and 0.066 uA there (2.06 uA at ss_cold), and the floor is cut before it has done anything. The core starts by itself on that ramp (VREF 1.1949 to 1.2001 V in the same runs), so the floor_current row holds the 5 us ramp only.
