@@ -4,7 +4,7 @@ Hantrim comparator decisions through the first stage
 * ----------------------------------------------------------------------------
 
 .options num_threads=1 reltol=1e-4 chgtol=1e-17
-.param code1=32 code2=32 vos1=0 vos2=0 ripple=0 phase=0
+.param code1=32 code2=32 vos1=0 vos2=0 ripple=0 phase=0 calon=1
 
 * ============================================================================
 * Supplies and pins
@@ -40,7 +40,7 @@ Rb5 t5_s t5 1k
 
 * CAL rises 2 us before the first bit, longer than the FSM's four clocks, so
 * every case starts from a settled first stage
-Vcal cal_s 0 pulse(0 {vddd} 100n 1n 1n 3499n 100u)
+Vcal cal_s 0 pulse(0 {vddd*calon} 100n 1n 1n 3499n 100u)
 Rcal cal_s cal 1k
 
 * RST_CMP rises with CAL and holds the comparator in reset until the first
@@ -80,6 +80,12 @@ set fail = 0
 * With the loop closed, TAPN - TAPP is the input that holds G1 at G2's
 * working level, so it is the offset at which CAL finds the first stage in
 * balance at that code.
+* The loop settles for 5 us from the operating point with CAL held low, and
+* TAPN - TAPP is read over its last 0.5 us. Where op falls back to its
+* transient op it can stop short of the loop's balance (at ss_cold by about
+* one step), and the settling removes that. A loop still moving by more
+* than 2 uV across the last 1.5 us fails the bench.
+alterparam calon = 0
 foreach c 0 63 32
   alterparam code1 = $c
   alterparam code2 = $c
@@ -88,9 +94,21 @@ foreach c 0 63 32
   if v(done) lt 0.5 * v(vdda)
     set fail = 1
   end
-  let vin = v(tapn) - v(tapp)
-  set vin_$c = "$&vin"
+  tran 10n 5u 0 10n
+  linearize v(tapn) v(tapp)
+  if length(time) ge 501
+    let vin = mean(v(tapn)[450,500] - v(tapp)[450,500])
+    let early = mean(v(tapn)[350,400] - v(tapp)[350,400])
+    if abs(vin - early) gt 2e-6
+      set fail = 1
+    end
+    set vin_$c = "$&vin"
+  else
+    set fail = 1
+    set vin_$c = 0
+  end
 end
+alterparam calon = 1
 * A higher code needs a lower INN, so the step is taken by magnitude.
 let lsb = abs($vin_63 - $vin_0) / 63
 let balance = $vin_32
@@ -114,11 +132,15 @@ setplot const
 * Decisions on a quiet supply
 * ============================================================================
 
-* the first case runs on with CAL low for the off current
+* The first case runs on with CAL low for the off current, and the second
+* runs to CAL's fall, so both one-step cases show their decision time.
 set cases = ( 1 -1 16 -16 )
 set names = ( p1 m1 p16 m16 )
 set ical = -1
 set ioff = -1
+set settled = 1
+let latest = 0
+let first_lost = 748
 alterparam ripple = 0
 let k = 1
 repeat 4
@@ -131,7 +153,11 @@ repeat 4
   if k eq 1
     tran 0.5n 9u 0 1n
   else
-    tran 0.5n 3.5u 0 1n
+    if k eq 2
+      tran 0.5n 3.6u 0 1n
+    else
+      tran 0.5n 3.5u 0 1n
+    end
   end
   let charge = integ(i(vmeas))
   linearize v(cmp) v(vsup) charge
@@ -140,6 +166,41 @@ repeat 4
     set dec_$n = $&dec
   else
     set fail = 1
+  end
+
+  * Decision time, from the reset's release at 3.226 us (sample 6452)
+  * through the sampling instant (6950) to CAL's fall at 3.6 us (7199). A
+  * case wrong at the sampling instant counts from its first lasting right
+  * sample after it, so a late decision shows as more than 249 ns.
+  if k le 2
+    if length(time) ge 7200
+      let high = v(cmp)[6452,7199] gt 0.5 * v(vsup)[6452,7199]
+      if $c gt 0
+        let wrong = 1 - high
+      else
+        let wrong = high
+      end
+      let last = vecmax(wrong[0,498] * (vector(499) + 1))
+      if last ge 499
+        let last = vecmax(wrong * (vector(748) + 1))
+        if last ge 748
+          set settled = 0
+        end
+      else
+        let after = vecmax(wrong[499,747] * (249 - vector(249)))
+        if after gt 0
+          let lost = 499 + 249 - after
+          if lost lt first_lost
+            let first_lost = lost
+          end
+        end
+      end
+      if last gt latest
+        let latest = last
+      end
+    else
+      set fail = 1
+    end
   end
 
   * supply current over the third bit, and over the last 0.2 us
@@ -298,6 +359,16 @@ if $fail eq 0
   echo "cmp_m1_noisy = $noisy_m1"
   echo "i_cal_ua = $ical"
   echo "i_off_na = $ioff"
+  if $settled eq 1
+    let dtime = latest * 0.5
+    echo "decision_ns = $&dtime"
+  else
+    echo "a one-step case is still wrong at CAL's fall, no decision time"
+  end
+  if first_lost lt 748
+    let ltime = first_lost * 0.5
+    echo "decision_lost_ns = $&ltime"
+  end
   if $bracket eq 1
     echo "threshold_steps = $thr"
   end
