@@ -106,3 +106,73 @@ The filter removed the in-phase tail current, as the probe predicted, and each o
 ## 6. Status
 
 The comparator and the first stage are left as on b7c4dba. A comparator that resets in one 125 ns clock cannot at the same time let G1 float at 10 MHz, and it can only reject the first stage's ripple charge by averaging it over its window, which 2.5 periods do not do. In the CI run of ca15085 (leaves extracted) +1 step was read low at phase 180 at ss_cold, and -1 step read high at phases 90 and 180 at tt and 0, 90 and 180 at ff_hot, with quiet thresholds of -0.47, +0.47 and -0.97 step at tt, ss_cold and ff_hot. The probe of Section 5 shows that no single node carries the charge. The ripple current into G1 is the sum of the tail's common-mode current, the DAC's current through its capacitance to VDDA, G1's own load to VSSA and an in-phase rest in the output cascode, of similar size and with a balance that changes with the corner. Removing the largest part still leaves 18 to 47 nA, about one to two steps over the window. A repair must bring this current under a few nA at every corner and, at ff_hot, also move the quiet threshold away from -1 step, where a margin of 0.03 to 0.16 step leaves no room for any ripple. A first stage whose two sides return their common-mode current to G1 alike at 10 MHz would address the DAC, tail and cascode parts together, since each of them enters both sides of the stage, but not G1's own load. A hold for G2 that follows VDDA at 10 MHz removes only the bias part (Section 5.1). cmp_plus_1lsb_ripple and cmp_minus_1lsb_ripple stay pending. The crossing corners were not rerun on this bench.
+
+## 7. Attempts 4 and 5: a read weighted by the mirror's diode node
+
+### 7.1 Ripple at DM and G1
+
+The repair proposed in Section 6 reads the first stage between the mirror's diode node DM and G1, so that ripple entering both sides of the stage cancels. Before a circuit was drawn, the scratch probe of Section 2 recorded G1 and DM over the third bit's window (reset released at 3.226 us, sample at 3.475 us) on the netlists that signoff wrote for the cmp runs on f98c3f9 (schematic op-amp, bias, start-up and cmp, leaves extracted), with 150 mV at 10 MHz on VDDA and zero input step. The table below gives the change of each node against VDDA over the window, in mV.
+
+| Corner  | Case            | G1     | DM     | G1 / DM |
+|---------|-----------------|--------|--------|---------|
+| ss_cold | quiet, +1 step  | +6.87  | +0.004 |         |
+| ss_cold | quiet, -1 step  | -3.90  | -0.029 |         |
+| ss_cold | phase 0         | +16.73 | +0.368 | 45      |
+| ss_cold | phase 90        | +20.19 | +0.568 | 36      |
+| ss_cold | phase 180       | -22.49 | -0.365 | 62      |
+| ss_cold | phase 270       | -17.26 | -0.537 | 32      |
+| tt      | quiet, +1 step  | -3.93  | +0.006 |         |
+| tt      | quiet, -1 step  | -15.19 | -0.014 |         |
+| tt      | phase 0         | -29.60 | -0.495 | 60      |
+| tt      | phase 90        | +4.59  | +0.415 | 11      |
+| tt      | phase 180       | +12.96 | +0.546 | 24      |
+| tt      | phase 270       | -21.59 | -0.358 | 60      |
+
+DM follows the ripple in the same direction as G1 but 11 to 62 times less, because the D1 side's ripple charge lands on the mirror's gates (800 um2 of lvt PMOS gate, about 2 pF in effect), while the D2 side's lands on about 53 fF at G1. A least-squares fit of the G1 waveform against the DM waveform and a ramp gives weights of 35 to 39 at ss_cold and 29 to 35 at tt, and it leaves 0.6 to 2.8 mV rms of the 8 to 10 mV on G1. A read of G1 against DM with equal weight, which a differential pair with balanced loading gives, changes the decision by 2 to 9 % of the ripple and cannot repair it. The read must weight DM by about 37, with a bandwidth well above 10 MHz, which is the same as returning the charge C_DM times the change of DM to G1 (about 34 nA peak at 10 MHz from 0.3 mV on DM).
+
+### 7.2 Attempts
+
+Attempts 4 and 5 bound what such a weighted read can give, before any circuit for it is drawn. The probe adds an ideal element at the bench's top level that puts the charge -C (V(DM) - V(VDDA)) into G1, with C = 2.0 pF (the weight of Section 7.1 times G1's capacitance at ss_cold). It is a probe element, not a circuit. Attempt 5 adds the tail gate filter of attempt 3 (two 98 kOhm res_high_po segments and 1 pF of MIM) in a probe copy of hantrim_opamp, as a stand-in for a tail bias free of ripple. Each case places plus or minus one step about the balance and step of the bench on 7d9e740 (Section 7.3), with 150 mV at 10 MHz on VDDA. The table below gives the decision for +1 and -1 step at each ripple phase, with the wrong ones marked.
+
+| Circuit | Corner | Phase 0 | Phase 90 | Phase 180 | Phase 270 |
+|---------|--------|---------|----------|-----------|-----------|
+| f98c3f9, bench on 7d9e740 | ss_cold | 1, 1 (-1 wrong) | 1, 1 (-1 wrong) | 0, 0 (+1 wrong) | 1, 1 (-1 wrong) |
+| attempt 4 | ss_cold | 1, 1 (-1 wrong) | 1, 0 | 0, 0 (+1 wrong) | 1, 1 (-1 wrong) |
+| attempt 5 | ss_cold | 1, 1 (-1 wrong) | 1, 0 | 0, 0 (+1 wrong) | 1, 1 (-1 wrong) |
+| f98c3f9, bench on 7d9e740 | tt | 1, 0 | 1, 1 (-1 wrong) | 1, 1 (-1 wrong) | 1, 0 |
+| attempt 4 | tt | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| attempt 5 | tt | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| f98c3f9, bench on 7d9e740 | ff_hot | 1, 1 (-1 wrong) | 1, 1 (-1 wrong) | 1, 1 (-1 wrong) | 1, 0 |
+| attempt 4 | ff_hot | 1, 0 | 1, 1 (-1 wrong) | 1, 1 (-1 wrong) | 1, 0 |
+| attempt 5 | ff_hot | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+
+The weighted read meets both rows at tt and removes one misread phase at each of ss_cold and ff_hot, but it leaves the quiet threshold where it was, at -0.66 step at ss_cold and -0.97 step at ff_hot (Section 7.3). With -1 step that close to the threshold, the residue of 0.6 to 2.8 mV rms that DM does not explain (the DAC's unequal capacitance on D1 and D2, G1's own load and the output cascode, Section 5.1) still decides. With the tail's ripple removed as well (attempt 5), both rows are met at tt and ff_hot, and ss_cold still reads -1 step high at phases 0 and 270 and +1 step low at 180. The probes ran in ngspice on scratch decks built from the netlist that signoff wrote for the cmp run on f98c3f9 (schematic op-amp, bias, start-up and cmp, leaves extracted), each case with the bench's sources, timing and sample point.
+
+A real reader was not drawn. It has to deliver about 34 nA at 10 MHz from 0.3 mV on DM into G1 without any DC current, since 1 nA of DC into G1 is a third of a step, and its weight must follow C_DM over G1's capacitance, which move with the mirror's inversion level and the replica's Miller capacitance. A reader by transconductance needs 37 times the transconductance that reads G1, about 1.1 mS beside today's replica (30 uS), which takes tens of uA in weak inversion, or a replica scaled down by the same factor, which slows the reset.
+
+### 7.3 Bench balance and threshold
+
+The bench places its steps about the closed loop's TAPN - TAPP at code 32. At ss_cold op reached it only through its transient fallback and returned -78.4 uV (run of the earlier bench on f98c3f9), while the same circuit converged by gmin stepping to -6.34 uV, which a 10 us transient with CAL low held to within 0.1 uV. The probe of Section 7.2 returned -189 uV with its extra element in the netlist. The bench on f98c3f9 therefore placed its steps about one step low at ss_cold, and the balances of -88.6 uV on b7c4dba and -6.54 uV with attempt 3 (Section 5.2) show the same scatter. The bench now lets the loop settle for 5 us from the operating point with CAL low, reads the balance over the last 0.5 us, and fails if it still moves by more than 2 uV over the last 1.5 us. The figures below come from `signoff sim signoff/hantrim.toml cmp --corner CORNER` on 7d9e740 (circuits of f98c3f9, schematic op-amp, bias, start-up and cmp, leaves extracted).
+
+| Figure | ss_cold | tt | ff_hot |
+|--------|---------|----|--------|
+| lsb_uv | 74.510 | 75.818 | 78.295 |
+| balance_uv | -6.694 | -11.763 | -41.346 |
+| threshold_steps | -0.656 | -0.469 | -0.969 |
+| cmp_p1, cmp_m1 | 1, 0 | 1, 0 | 1, 0 |
+| cmp_m1_after_p16, cmp_p1_after_m16 | 0, 1 | 0, 1 | 1, 1 |
+| cmp_p1_noisy, cmp_m1_noisy | 0, 1 | 1, 1 | 1, 1 |
+| decision_ns | 46 | 47.5 | 66 |
+| decision_lost_ns | | | 264 |
+| i_cal_ua | 1.707 | 2.246 | 3.024 |
+| i_off_na | 0.179 | 0.044 | 0.130 |
+
+With the balance corrected, the quiet threshold at ss_cold lies 0.66 step below it instead of 0.34 step above, and under ripple -1 step is read high at phases 0, 90 and 270 and +1 step low at 180, so cmp_minus_1lsb_ripple is now missed at ss_cold too. At tt and ff_hot the balance did not move.
+
+### 7.4 Decision time
+
+decision_ns is the time after the reset's release from which both quiet one-step cases are read right through the sampling instant, 250 ns after the release, and decision_lost_ns the time at which a right decision turns wrong again before CAL falls. At ff_hot -1 step is read right from 13 ns to 264 ns after the release and high after it (probe of the same netlist), because G1 falls by about 21 mV over the window with no input, roughly 4 to 5 nA into G1. A sample 14 ns later than the FSM's would read -1 step high at ff_hot. The reset switch XMrs and the G1-to-G2 switches leak only 1 to 6 pA there. G1 leaves the reset about 50 mV below G2 (1.53 V against 1.58 V), so the first stage runs away from its closed-loop balance during CAL, which is a likely source that was not confirmed.
+
+### 7.5 Status
+
+cmp_plus_1lsb_ripple and cmp_minus_1lsb_ripple stay pending, and after the bench's correction cmp_minus_1lsb_ripple misses at every corner. hantrim_cmp and hantrim_opamp are as on f98c3f9, and no port was added. The probes show that a read of G1 weighted by DM, together with a tail bias free of ripple, meets both rows at tt and ff_hot, while a read against DM at equal weight does nothing. At ss_cold the quiet threshold of -0.66 step must also come to within about a quarter step of the balance. The drawn reader must return about 34 nA at 10 MHz into G1 with no DC current and a weight that tracks the mirror's gate capacitance over G1's, which this work did not reach.
