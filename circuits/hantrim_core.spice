@@ -13,7 +13,7 @@ XPNP  X Z VSSA hantrim_pnp
 
 * ------------------------------------------------------------ op-amp
 XAMP  VDDA VSSA TAIL D1 D2 INP INN TAPP TAPN VCM VCM VBG G1 G2 VBN VBC IDAC CAL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 FADE hantrim_opamp
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 FADE ENB hantrim_opamp
 
 * ------------------------------------------------------------ support
 XBIAS VDDA VSSA G2 VBG VBN VBC VCM IDAC EN ENB VBL hantrim_bias

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt hantrim_opamp VDDA VSSA TAIL D1 D2 INP INN TAPP TAPN VCMP VCMN VBG G1 G2
-+ VBN VBC IDAC CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 FADE
++ VBN VBC IDAC CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 FADE ENB
 
 * ------------------------------------------------------------ input switches
 * Four identical lvt PMOS. Standard-Vt devices are nearly off at ss_cold
@@ -72,14 +72,26 @@ XIT5 TRIM5 TRIMB5 VDDA VSSA hantrim_inv  $ bit complement
 
 * ------------------------------------------------------------ second stage
 * MP_OUT, 8 units of W/L = 2 for about 7.5 uA at Vsg near 0.55 V
-XMO1 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
-XMO2 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
-XMO3 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
-XMO4 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
-XMO5 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
-XMO6 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
-XMO7 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
-XMO8 VBG G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+* Each unit has its own standard-Vt header, opened by EN low. The eight lvt
+* units at zero gate drive leaked 57 nA of the power-down current at ff_hot.
+* The copies in hantrim_bias carry the same header unit at the same current,
+* so the mirror ratios keep their drop.
+XHO1 VDDO ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ header unit, about 2 mV at 0.9 uA at ss_cold
+XMO1 VBG G2 VDDO VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XHO2 VDDO ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ header unit, about 2 mV at 0.9 uA at ss_cold
+XMO2 VBG G2 VDDO VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XHO3 VDDO ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ header unit, about 2 mV at 0.9 uA at ss_cold
+XMO3 VBG G2 VDDO VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XHO4 VDDO ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ header unit, about 2 mV at 0.9 uA at ss_cold
+XMO4 VBG G2 VDDO VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XHO5 VDDO ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ header unit, about 2 mV at 0.9 uA at ss_cold
+XMO5 VBG G2 VDDO VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XHO6 VDDO ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ header unit, about 2 mV at 0.9 uA at ss_cold
+XMO6 VBG G2 VDDO VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XHO7 VDDO ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ header unit, about 2 mV at 0.9 uA at ss_cold
+XMO7 VBG G2 VDDO VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
+XHO8 VDDO ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ header unit, about 2 mV at 0.9 uA at ss_cold
+XMO8 VBG G2 VDDO VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2, about 0.9 uA a unit at Vsg 0.55 V
 
 * Miller capacitor into the cascode source, about 1.5 pF (1 pF left 38
 * degrees at ff_hot with 10 pF on VREF)
@@ -168,8 +180,8 @@ XMS CELL BITB OUT  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.1
 XMD CELL BIT  VSSA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ matched to XMS
 .ends hantrim_dac_steer
 
-* Logic inverter, minimum size
+* Logic inverter
 .subckt hantrim_inv A Y VDDA VSSA
-XMP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum logic, 2:1 for balanced edges
-XMN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
+XMP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 2:1 for balanced edges, L 0.5 for leakage hot
+XMN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width, L 0.5 for leakage hot
 .ends hantrim_inv
