@@ -33,7 +33,7 @@ Cload vref 0 10p
 * for 9 us, more than five loop time constants.
 Iload vref 0 dc 0 ac 1 pwl(0 0 10u 0 11u 50n 20u 50n 21u 200n 30u 200n 31u 0 40u 0
 + 41u -50n 50u -50n 51u -200n 60u -200n)
-.nodeset v(xbias.rt)=1.24 v(xbias.pg)=1.2 v(xbias.vbr)=0.63 v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=0.97 v(tapn)=0.97 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.675 v(z)=0.62
+.nodeset v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=0.97 v(tapn)=0.97 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.675 v(z)=0.62
 
 .control
 * ------------------------------------------------------------ settings

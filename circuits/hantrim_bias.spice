@@ -2,9 +2,9 @@
 * hantrim_bias.spice  Bias legs from the core current
 * ---------------------------------------------------------------------------
 * The VBN, VBC and VCM legs are copies of one MP_OUT unit, so they follow
-* the core's PTAT current and die with it. The DAC reference follows VBG
-* over a resistor. EN low takes G2 to VDDA and the bias gates to their off
-* rails.
+* the core's PTAT current and die with it. The DAC reference follows the
+* pair's gm through a copy of the first stage. EN low takes G2 to VDDA and
+* the bias gates to their off rails.
 
 .subckt hantrim_bias VDDA VSSA G2 VBG VBN VBC VCM IDAC EN ENB
 
@@ -87,74 +87,66 @@ XQVc VSSA VSSA VE sky130_fd_pr__pnp_05v5_W3p40L3p40  $ as above
 XQVd VSSA VSSA VE sky130_fd_pr__pnp_05v5_W3p40L3p40  $ as above
 
 * ------------------------------------------------------------ DAC reference
-* A current conveyor holds RT at VBG, so RT sinks VBG/Rdac and the trim
-* step follows VBG over a res_high_po resistor instead of the PTAT tail.
-* Its output is a copy of the VBG side of a pair whose tail is one VBN unit,
-* so VBR can never carry more than two units, the op-amp's own tail, and
-* the DAC scales down from there. This holds at start-up too.
-XKT  CT   VBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, conveyor tail about 0.9 uA
-XKA  VDDA RT   CT   VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ weak inversion at half the tail, keeps CT near 0.7 V
-XKB  PG   VBG  CT   VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to XKA
-XKD  PG   PG   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MP_OUT unit as the diode
-XKP1 RT   PG   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, 2:1 into Rdac
-XKP2 RT   PG   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, 2:1 into Rdac
-XKQ1 VBR  PG   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, copy of the Rdac current
-XKQ2 VBR  PG   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, copy of the Rdac current
-XKU  PG   EN   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pull-up in power-down, L 0.5 for leakage
+* A quarter-scale copy of the first stage (pair unit, tail share, cascodes
+* and mirror) is driven by a VBG divider with DV of about 5.1 mV between its
+* gates. A loop sets IDAC so that 16 DAC units cancel DV in the copy, so the
+* input-referred step is DV/64 and follows the pair's gm at any inversion
+* level. The copy runs from VDDR behind a standard-Vt header, so its lvt
+* devices do not leak in power-down.
+XHDR VDDR ENB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ header, a few mV at 0.9 uA; L 0.5 for leakage
 
-* Rdac, ten segments of 98 kOhm and one of 69 kOhm, 1.05 MOhm. The value
-* keeps the largest step, at ff_hot, under 80 uV.
-XRD1  RT   rd1  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
-XRD2  rd1  rd2  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
-XRD3  rd2  rd3  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
-XRD4  rd3  rd4  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
-XRD5  rd4  rd5  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
-XRD6  rd5  rd6  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
-XRD7  rd6  rd7  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
-XRD8  rd7  rd8  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
-XRD9  rd8  rd9  VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
-XRD10 rd9  rd10 VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm segment
-XRD11 rd10 VSSA VSSA sky130_fd_pr__res_high_po w=1 l=210  $ 69 kOhm, sets the step
-* RT dominates the conveyor loop, whose gain is near 20
-XCRT RT VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, keeps the second pole at PG well above the crossing
+* DV divider, about 0.1 uA from VBG. The taps sit near the calibration
+* common mode, so the copy's body effect follows the pair's.
+XDV1  VBG  dv1  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
+XDV2  dv1  RGA  VSSA sky130_fd_pr__res_high_po w=0.35 l=1500  $ 1.46 MOhm, puts the taps under VCM for headroom at ss_cold
+XDVD  RGA  RGB  VSSA sky130_fd_pr__res_high_po w=0.35 l=56.55 $ about 57 kOhm, sets DV and so the step
+XDV3  RGB  dv3  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
+XDV4  dv3  dv4  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
+XDV5  dv4  dv5  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
+XDV6  dv5  dv6  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
+XDV7  dv6  VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
 
-XKR  VBR  VBR  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit as the diode, like VBN
-XKC  VBR  ENB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum clamp, off in normal operation
+* Tail share, a quarter of the op-amp's two VBN units
+XRT1 RTL  VBN  rt1  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, two in series for half a unit
+XRT2 rt1  VBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, two in series for half a unit
+
+* Pair copy, one 100 um2 unit a side against four in hantrim_pair
+XRA  RDA  RGA  RTL  VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pair unit, the pair's current density
+XRB  RDB  RGB  RTL  VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pair unit, the pair's current density
+XRCA RMA  VBC  RDA  VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ narrower than a quarter of XMC1, room for the cascode at ss_cold
+XRCB G1R  VBC  RDB  VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ narrower than a quarter of XMC2, room for the cascode at ss_cold
+XRLA RMA  RMA  VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ mirror unit, one a side
+XRLB G1R  RMA  VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ mirror unit, one a side
+
+* Sixteen DAC units into the high side cancel DV
+XRU1 VDDA IDAC RCU hantrim_bias_dac8  $ DAC units, 16 for a step of DV/64
+XRU2 VDDA IDAC RCU hantrim_bias_dac8  $ DAC units, 16 for a step of DV/64
+XRUC RDA  VCASR RCU VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ cell cascode, as in hantrim_opamp
+XRVF VDDR IDAC VCASR VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ follower, cascode gate about 0.35 V under IDAC
+XRVS1 VCASR VBN rvs1 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
+XRVS2 rvs1  VBN rvs2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
+XRVS3 rvs2  VBN rvs3 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
+XRVS4 rvs3  VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
 
 * ------------------------------------------------------------ IDAC
-* Four bias units in series sink 1/4 of the VBR current from a diode of
-* 136 DAC units, which sets the unit current. The IDAC node carries the
-* gates of all 127 DAC units, so the reference current is kept large for
-* it to settle within the start-up.
-XNI1  IDAC VBR NI1  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
-XNI2  NI1  VBR NI2  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
-XNI3  NI2  VBR NI3  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
-XNI4  NI3  VBR VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
-
-XPI1  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI2  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI3  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI4  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI5  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI6  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI7  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI8  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI9  VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI10 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI11 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI12 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI13 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI14 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI15 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI16 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
-XPI17 VDDA IDAC hantrim_bias_diode8  $ 8 DAC units, 17 for 136
+* IDAC sits on a short diode, fast against the 3 pF of DAC gates, and
+* G1R trims it through XKCT. The sink is a quarter of a VBN unit.
+XKD  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ short diode, about half the sink, small gate
+XKCT IDAC G1R  VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror-unit density at 0.15 uA, so G1R sits near RMA
+XKS1 IDAC VBN  ks1  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
+XKS2 ks1  VBN  ks2  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
+XKS3 ks2  VBN  ks3  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
+XKS4 ks3  VBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
+* Loop compensation, the dominant pole at G1R
+XCG1R G1R VDDR sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, crossing below the IDAC pole
 XUI  IDAC EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pull-up in power-down, L 0.5 for leakage
+XUG  G1R  EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds XKCT off in power-down
 
 * ------------------------------------------------------------ IDAC wake boost
-* IDAC starts from VDDA after EN and slews at about 70 mV/us on its own
-* sink, too slowly for the search. Two VBR units pull it down for about
-* 3 us after EN, timed by Rtb and Ctb, and are then cut. IDAC comes back
-* up to its working level from below within a few diode time constants.
+* IDAC starts from VDDA after EN and slews on its own sink, too slowly for
+* the search. Half a VBN unit pulls it down for about 3 us after EN, timed
+* by Rtb and Ctb, and is then cut. The short diode brings IDAC back from
+* below within a fraction of a microsecond.
 XTBP TBS  ENB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ timer switch, L 0.5 for leakage
 XRTB1 TBS  rtb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 2 MOhm, two for 4 MOhm
 XRTB2 rtb1 TB   VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 2 MOhm, two for 4 MOhm
@@ -162,8 +154,8 @@ XCTB TB   VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, 4 us with Rtb, trip
 XTBN TB   ENB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ empties Ctb in power-down
 XTIP TBB  TB   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width, L for low leakage hot
 XTIN TBB  TB   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as above
-XBU1 IDAC VBR  BS   VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, two for 8 times the IDAC sink
-XBU2 IDAC VBR  BS   VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, two for 8 times the IDAC sink
+XBU1 IDAC VBN  bu1  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, two in series for half a unit
+XBU2 bu1  VBN  BS   VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, two in series for half a unit
 XBSW BS   TBB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ near ground, full gate drive
 
 * Wire loads
@@ -171,21 +163,21 @@ Cwire_vbn  VBN  VSSA 20f  $ estimate, dropped when drawn
 Cwire_vbc  VBC  VSSA 20f  $ estimate, dropped when drawn
 Cwire_vcm  VCM  VSSA 20f  $ estimate, dropped when drawn
 Cwire_idac IDAC VSSA 20f  $ estimate, dropped when drawn
-Cwire_rt   RT   VSSA 20f  $ estimate, dropped when drawn
-Cwire_pg   PG   VSSA 20f  $ estimate, dropped when drawn
-Cwire_vbr  VBR  VSSA 20f  $ estimate, dropped when drawn
+Cwire_g1r  G1R  VSSA 20f  $ estimate, dropped when drawn
+Cwire_rga  RGA  VSSA 20f  $ estimate, dropped when drawn
+Cwire_rgb  RGB  VSSA 20f  $ estimate, dropped when drawn
 
 .ends hantrim_bias
 
-* ---------------------------------------------------------------- DAC diode
-* Eight diode-connected copies of the DAC unit in hantrim_opamp
-.subckt hantrim_bias_diode8 VDDA IDAC
-XU1 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU2 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU3 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU4 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU5 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU6 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU7 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU8 IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-.ends hantrim_bias_diode8
+* ---------------------------------------------------------------- DAC units
+* Eight copies of the DAC unit in hantrim_opamp, drains joined
+.subckt hantrim_bias_dac8 VDDA IDAC OUT
+XU1 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU2 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU3 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU4 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU5 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU6 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU7 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU8 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+.ends hantrim_bias_dac8

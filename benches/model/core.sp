@@ -51,7 +51,7 @@ XBIAS vdda 0 g2 vbg vbn vbc vcm idac en enb hantrim_bias
 XSTART vdda 0 g2 vbg en done supok hantrim_startup
 XCMP  vdda 0 g1 vbn rst cal cmp hantrim_cmp
 Cload vref 0 10p
-.nodeset v(xbias.rt)=1.24 v(xbias.pg)=1.2 v(xbias.vbr)=0.63 v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=0.97 v(tapn)=0.97 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.675 v(z)=0.62
+.nodeset v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=0.97 v(tapn)=0.97 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.675 v(z)=0.62
 
 .control
 save vref vbg tapp_r tapn x y z vq1#branch vq2#branch
