@@ -24,7 +24,7 @@ XSTART vdda 0 g2 vbg en done supok hantrim_startup
 XCMP  vdda 0 g1 vbn rst cal cmp hantrim_cmp
 Vrst rst 0 0
 Cload vref 0 10p
-.nodeset v(xbias.g1r)=1.24 v(xbias.rma)=1.23 v(xamp.vcas)=0.75 v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=0.97 v(tapn)=0.97 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.675 v(z)=0.62
+.nodeset v(xbias.g1r)=1.24 v(xbias.xdref.rma)=1.23 v(xamp.xtrim.vcas)=0.75 v(g2)=1.22 v(vbg)=1.235 v(g1)=1.22 v(tapp)=0.97 v(tapn)=0.97 v(vbn)=0.61 v(vbc)=1.32 v(idac)=1.33 v(x)=0.675 v(z)=0.62
 
 .control
 * The copy loop in the DAC reference is slow at ss_cold, so the transient

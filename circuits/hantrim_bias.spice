@@ -87,6 +87,23 @@ XQVc VSSA VSSA VE sky130_fd_pr__pnp_05v5_W3p40L3p40  $ as above
 XQVd VSSA VSSA VE sky130_fd_pr__pnp_05v5_W3p40L3p40  $ as above
 
 * ------------------------------------------------------------ DAC reference
+* The loop of the reference closes at G1R. Its loop-gain bench opens it
+* there, so the reference is a subcircuit of its own.
+XDREF VDDA VSSA VBG VBN VBC IDAC G1R G1R EN ENB hantrim_dacref  $ DAC reference and IDAC
+
+* Wire loads
+Cwire_vbn  VBN  VSSA 20f  $ estimate, dropped when drawn
+Cwire_vbc  VBC  VSSA 20f  $ estimate, dropped when drawn
+Cwire_vcm  VCM  VSSA 20f  $ estimate, dropped when drawn
+Cwire_idac IDAC VSSA 20f  $ estimate, dropped when drawn
+Cwire_g1r  G1R  VSSA 20f  $ estimate, dropped when drawn
+
+.ends hantrim_bias
+
+* ---------------------------------------------------------------- DAC reference
+.subckt hantrim_dacref VDDA VSSA VBG VBN VBC IDAC G1R GC EN ENB
+
+* ------------------------------------------------------------ copy of the first stage
 * A quarter-scale copy of the first stage (pair unit, tail share, cascodes
 * and mirror) is driven by a VBG divider with DV of about 5.1 mV between its
 * gates. A loop sets IDAC so that 16 DAC units cancel DV in the copy, so the
@@ -132,13 +149,14 @@ XRVS4 rvs3  VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12
 * IDAC sits on a short diode, fast against the 3 pF of DAC gates, and
 * G1R trims it through XKCT. The sink is a quarter of a VBN unit.
 XKD  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ short diode, about half the sink, small gate
-XKCT IDAC G1R  VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror-unit density at 0.15 uA, so G1R sits near RMA
+XKCT IDAC GC   VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror-unit density at 0.15 uA, so G1R sits near RMA
 XKS1 IDAC VBN  ks1  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
 XKS2 ks1  VBN  ks2  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
 XKS3 ks2  VBN  ks3  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
 XKS4 ks3  VBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
-* Loop compensation, the dominant pole at G1R
-XCG1R G1R VDDR sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, crossing below the IDAC pole
+* Loop compensation, the dominant pole at G1R and a zero near the IDAC pole
+XCG1R G1R gz   sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, dominant pole
+XRG1R gz  VDDR VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm, zero under the IDAC pole
 XUI  IDAC EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pull-up in power-down, L 0.5 for leakage
 XUG  G1R  EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds XKCT off in power-down
 
@@ -146,7 +164,10 @@ XUG  G1R  EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 * IDAC starts from VDDA after EN and slews on its own sink, too slowly for
 * the search. Half a VBN unit pulls it down for about 3 us after EN, timed
 * by Rtb and Ctb, and is then cut. The short diode brings IDAC back from
-* below within a fraction of a microsecond.
+* below within a fraction of a microsecond. While the boost runs, G1R is
+* held at the copy's mirror diode, near its working point, because the
+* copy's output current of a few tens of nA would take over 10 us to pull
+* G1R back from a rail after the start-up.
 XTBP TBS  ENB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ timer switch, L 0.5 for leakage
 XRTB1 TBS  rtb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 2 MOhm, two for 4 MOhm
 XRTB2 rtb1 TB   VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 2 MOhm, two for 4 MOhm
@@ -157,17 +178,13 @@ XTIN TBB  TB   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 XBU1 IDAC VBN  bu1  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, two in series for half a unit
 XBU2 bu1  VBN  BS   VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, two in series for half a unit
 XBSW BS   TBB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ near ground, full gate drive
+XSGR G1R  TB   RMA  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ G1R to the mirror diode during the boost; lvt for gate drive at ss_cold
 
 * Wire loads
-Cwire_vbn  VBN  VSSA 20f  $ estimate, dropped when drawn
-Cwire_vbc  VBC  VSSA 20f  $ estimate, dropped when drawn
-Cwire_vcm  VCM  VSSA 20f  $ estimate, dropped when drawn
-Cwire_idac IDAC VSSA 20f  $ estimate, dropped when drawn
-Cwire_g1r  G1R  VSSA 20f  $ estimate, dropped when drawn
 Cwire_rga  RGA  VSSA 20f  $ estimate, dropped when drawn
 Cwire_rgb  RGB  VSSA 20f  $ estimate, dropped when drawn
 
-.ends hantrim_bias
+.ends hantrim_dacref
 
 * ---------------------------------------------------------------- DAC units
 * Eight copies of the DAC unit in hantrim_opamp, drains joined

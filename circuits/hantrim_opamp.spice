@@ -45,40 +45,7 @@ XML7 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.5
 XML8 G1 DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 um2 unit, four a side for the offset budget
 
 * ------------------------------------------------------------ trim DAC
-* Each cell of 2^k units goes to the output leg (D2) when its bit is set,
-* else to VSSA. The half-scale current on D1 is fixed, so the slow mirror
-* diode node never moves with the code. Every cell has its own cascode, so
-* the units' drains stay put and the code changes only a small drain at
-* D1 and D2.
-XDAC0 VDDA IDAC CELL0 hantrim_dac_x1  $ binary cell of DAC units
-XDAC1 VDDA IDAC CELL1 hantrim_dac_x2  $ binary cell of DAC units
-XDAC2 VDDA IDAC CELL2 hantrim_dac_x4  $ binary cell of DAC units
-XDAC3 VDDA IDAC CELL3 hantrim_dac_x8  $ binary cell of DAC units
-XDAC4 VDDA IDAC CELL4 hantrim_dac_x16  $ binary cell of DAC units
-XDAC5 VDDA IDAC CELL5 hantrim_dac_x32  $ binary cell of DAC units
-XDACH VDDA IDAC CELLH hantrim_dac_x32  $ binary cell of DAC units
-XCSH  D1 VCAS CELLH VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ cell cascode, small drain on D1
-
-XST0 CELL0 VCAS TRIM0 TRIMB0 D2 VDDA VSSA hantrim_dac_steer  $ cascode and steering pair
-XST1 CELL1 VCAS TRIM1 TRIMB1 D2 VDDA VSSA hantrim_dac_steer  $ cascode and steering pair
-XST2 CELL2 VCAS TRIM2 TRIMB2 D2 VDDA VSSA hantrim_dac_steer  $ cascode and steering pair
-XST3 CELL3 VCAS TRIM3 TRIMB3 D2 VDDA VSSA hantrim_dac_steer  $ cascode and steering pair
-XST4 CELL4 VCAS TRIM4 TRIMB4 D2 VDDA VSSA hantrim_dac_steer  $ cascode and steering pair
-XST5 CELL5 VCAS TRIM5 TRIMB5 D2 VDDA VSSA hantrim_dac_steer  $ cascode and steering pair
-
-XIT0 TRIM0 TRIMB0 VDDA VSSA hantrim_inv  $ bit complement
-XIT1 TRIM1 TRIMB1 VDDA VSSA hantrim_inv  $ bit complement
-XIT2 TRIM2 TRIMB2 VDDA VSSA hantrim_inv  $ bit complement
-XIT3 TRIM3 TRIMB3 VDDA VSSA hantrim_inv  $ bit complement
-XIT4 TRIM4 TRIMB4 VDDA VSSA hantrim_inv  $ bit complement
-XIT5 TRIM5 TRIMB5 VDDA VSSA hantrim_inv  $ bit complement
-
-* Cascode gate, a follower about 0.35 V under IDAC on a VBN sink of 50 nA
-XCF   VDDA IDAC VCAS VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ follower, small gate on IDAC
-XCFS1 VCAS VBN cfs1 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
-XCFS2 cfs1 VBN cfs2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
-XCFS3 cfs2 VBN cfs3 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
-XCFS4 cfs3 VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
+XTRIM VDDA VSSA IDAC VBN D1 D2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 hantrim_dac  $ binary trim DAC, cascoded cells
 
 * ------------------------------------------------------------ second stage
 * MP_OUT, 8 units of W/L = 2 for about 7.5 uA at Vsg near 0.55 V
@@ -132,6 +99,44 @@ Cwire_inp INP VSSA 10f  $ estimate, dropped when drawn
 Cwire_inn INN VSSA 10f  $ estimate, dropped when drawn
 
 .ends hantrim_opamp
+
+* ---------------------------------------------------------------- trim DAC
+.subckt hantrim_dac VDDA VSSA IDAC VBN D1 D2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+* Each cell of 2^k units goes to the output leg (D2) when its bit is set,
+* else to VSSA. The half-scale current on D1 is fixed, so the slow mirror
+* diode node never moves with the code. Every cell has its own cascode, so
+* the units' drains stay put and the code changes only a small drain at
+* D1 and D2.
+XDAC0 VDDA IDAC CELL0 hantrim_dac_x1  $ binary cell of DAC units
+XDAC1 VDDA IDAC CELL1 hantrim_dac_x2  $ binary cell of DAC units
+XDAC2 VDDA IDAC CELL2 hantrim_dac_x4  $ binary cell of DAC units
+XDAC3 VDDA IDAC CELL3 hantrim_dac_x8  $ binary cell of DAC units
+XDAC4 VDDA IDAC CELL4 hantrim_dac_x16  $ binary cell of DAC units
+XDAC5 VDDA IDAC CELL5 hantrim_dac_x32  $ binary cell of DAC units
+XDACH VDDA IDAC CELLH hantrim_dac_x32  $ binary cell of DAC units
+XCSH  D1 VCAS CELLH VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ cell cascode, small drain on D1
+
+XST0 CELL0 VCAS TRIM0 TRIMB0 D2 VDDA VSSA hantrim_dac_steer  $ cascode and steering pair
+XST1 CELL1 VCAS TRIM1 TRIMB1 D2 VDDA VSSA hantrim_dac_steer  $ cascode and steering pair
+XST2 CELL2 VCAS TRIM2 TRIMB2 D2 VDDA VSSA hantrim_dac_steer  $ cascode and steering pair
+XST3 CELL3 VCAS TRIM3 TRIMB3 D2 VDDA VSSA hantrim_dac_steer  $ cascode and steering pair
+XST4 CELL4 VCAS TRIM4 TRIMB4 D2 VDDA VSSA hantrim_dac_steer  $ cascode and steering pair
+XST5 CELL5 VCAS TRIM5 TRIMB5 D2 VDDA VSSA hantrim_dac_steer  $ cascode and steering pair
+
+XIT0 TRIM0 TRIMB0 VDDA VSSA hantrim_inv  $ bit complement
+XIT1 TRIM1 TRIMB1 VDDA VSSA hantrim_inv  $ bit complement
+XIT2 TRIM2 TRIMB2 VDDA VSSA hantrim_inv  $ bit complement
+XIT3 TRIM3 TRIMB3 VDDA VSSA hantrim_inv  $ bit complement
+XIT4 TRIM4 TRIMB4 VDDA VSSA hantrim_inv  $ bit complement
+XIT5 TRIM5 TRIMB5 VDDA VSSA hantrim_inv  $ bit complement
+
+* Cascode gate, a follower about 0.35 V under IDAC on a VBN sink of 50 nA
+XCF   VDDA IDAC VCAS VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ follower, small gate on IDAC
+XCFS1 VCAS VBN cfs1 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
+XCFS2 cfs1 VBN cfs2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
+XCFS3 cfs2 VBN cfs3 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
+XCFS4 cfs3 VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
+.ends hantrim_dac
 
 * ---------------------------------------------------------------- DAC parts
 * One unit, about 1.7 nA, a 1/34 copy of the reference diode in hantrim_bias

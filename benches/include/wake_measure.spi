@@ -5,6 +5,7 @@
 
 .control
 save vdda vdda_s vref done supok cal rst valid t0 t1 t2 t3 t4 t5 i(vdda) xdut.vbg xdut.g2 xdut.xstart.pd
+save @m.xdut.xamp.xtrim.xdac0.xmu.msky130_fd_pr__pfet_01v8_lvt[id]
 run
 
 * final value and settling
@@ -43,6 +44,31 @@ if vecmax(inrange) gt 0.5
   echo "vref_peak_v = $&vref_peak_v"
 else
   echo "vref_peak_v: supply never reached 1.62 V, no figure"
+end
+
+* DAC unit current at the first decision against the last
+* The FSM samples CMP two clocks after RST_CMP first falls, and the last
+* bit two clocks before CAL falls.
+let unit_first = -1
+let unit_last = -1
+let rst_fall_s = -1
+let cal_fall_s = -1
+meas tran rst_fall_s when v(rst)=0.9 fall=1
+meas tran cal_fall_s when v(cal)=0.9 fall=1
+if rst_fall_s gt 0 and cal_fall_s gt rst_fall_s
+  let t_first = rst_fall_s + 250n
+  let t_last = cal_fall_s - 250n
+  let unit_a = abs(@m.xdut.xamp.xtrim.xdac0.xmu.msky130_fd_pr__pfet_01v8_lvt[id])
+  meas tran unit_first find unit_a at=$&t_first
+  meas tran unit_last find unit_a at=$&t_last
+end
+if unit_first gt 0 and unit_last gt 0
+  let idac_err_pct = 100*abs(unit_first - unit_last)/unit_last
+  let search_us = (t_last - t_first)*1e6
+  echo "idac_err_pct = $&idac_err_pct"
+  echo "idac_search_us = $&search_us"
+else
+  echo "idac_err_pct: no search found in the wake, no figure"
 end
 
 wrdata wake_startup.txt v(vdda) v(xdut.g2) v(xdut.vbg) v(done) v(xdut.xstart.pd) v(vref)
