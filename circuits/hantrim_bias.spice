@@ -164,8 +164,8 @@ XUG  G1R  EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 * IDAC starts from VDDA after EN and slews on its own sink, too slowly for
 * the search. Half a VBN unit pulls it down for about 3 us after EN, timed
 * by Rtb and Ctb, and is then cut. The short diode brings IDAC back from
-* below within a fraction of a microsecond. While the boost runs, G1R is
-* held at the copy's mirror diode, near its working point, because the
+* below within a fraction of a microsecond. G1R is held at the copy's
+* mirror diode, near its working point, until the copy runs, because the
 * copy's output current of a few tens of nA would take over 10 us to pull
 * G1R back from a rail after the start-up.
 XTBP TBS  ENB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ timer switch, L 0.5 for leakage
@@ -178,7 +178,19 @@ XTIN TBB  TB   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 XBU1 IDAC VBN  bu1  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, two in series for half a unit
 XBU2 bu1  VBN  BS   VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, two in series for half a unit
 XBSW BS   TBB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ near ground, full gate drive
-XSGR G1R  TB   RMA  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ G1R to the mirror diode during the boost; lvt for gate drive at ss_cold
+XTDP TBD  TBB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ sharp release of G1R, L for low leakage hot
+XTDN TBD  TBB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as above
+* The copy's mirror takes about 2 us to come down after the core starts, so
+* G1R is released about 2.8 us after the boost ends.
+XRTE1 TBD  rte1 VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 2 MOhm, two for 4 MOhm
+XRTE2 rte1 TE   VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 2 MOhm, two for 4 MOhm
+XCTE TE   VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, 2.8 us past the boost
+XTEN TE   ENB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ empties Cte in power-down
+XTFP TEB  TE   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width, L for low leakage hot
+XTFN TEB  TE   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as above
+XTGP TED  TEB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as above
+XTGN TED  TEB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as above
+XSGR G1R  TED  RMA  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ G1R to the mirror diode until TED rises; lvt for gate drive at ss_cold
 
 * Wire loads
 Cwire_rga  RGA  VSSA 20f  $ estimate, dropped when drawn

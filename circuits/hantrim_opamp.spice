@@ -139,9 +139,9 @@ XCFS4 cfs3 VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 
 .ends hantrim_dac
 
 * ---------------------------------------------------------------- DAC parts
-* One unit, about 1.7 nA, a 1/34 copy of the reference diode in hantrim_bias
+* One unit, about 2 nA, set by the DAC reference in hantrim_bias
 .subckt hantrim_dac_x1 VDDA IDAC OUT
-XMU OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 8.4 um2, about 1.7 nA in weak inversion
+XMU OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 8.4 um2, about 2 nA in weak inversion
 .ends hantrim_dac_x1
 
 .subckt hantrim_dac_x2 VDDA IDAC OUT
