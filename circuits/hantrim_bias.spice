@@ -116,7 +116,7 @@ XHDR VDDR ENB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * common mode, so the copy's body effect follows the pair's.
 XDV1  VBG  dv1  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
 XDV2  dv1  RGA  VSSA sky130_fd_pr__res_high_po w=0.35 l=1500  $ 1.46 MOhm, puts the taps under VCM for headroom at ss_cold
-XDVD  RGA  RGB  VSSA sky130_fd_pr__res_high_po w=0.35 l=56.55 $ about 57 kOhm, sets DV and so the step
+XDVD  RGA  RGB  VSSA sky130_fd_pr__res_high_po w=0.35 l=56.93 $ about 57 kOhm, sets DV and so the step
 XDV3  RGB  dv3  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
 XDV4  dv3  dv4  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
 XDV5  dv4  dv5  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
@@ -148,15 +148,15 @@ XRVS4 rvs3  VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12
 * ------------------------------------------------------------ IDAC
 * IDAC sits on a short diode, fast against the 3 pF of DAC gates, and
 * G1R trims it through XKCT. The sink is a quarter of a VBN unit.
-XKD  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ short diode, about half the sink, small gate
-XKCT IDAC GC   VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror-unit density at 0.15 uA, so G1R sits near RMA
+XKD  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ short diode, about half the sink, small gate
+XKCT IDAC GC   VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ G1R sits at RMA when settled at tt, so the hold on RMA starts the loop near its end point
 XKS1 IDAC VBN  ks1  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
 XKS2 ks1  VBN  ks2  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
 XKS3 ks2  VBN  ks3  VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
 XKS4 ks3  VBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 4 in series for a 1/4 copy
 * Loop compensation, the dominant pole at G1R and a zero near the IDAC pole
-XCG1R G1R gz   sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, dominant pole
-XRG1R gz  VDDR VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm, zero under the IDAC pole
+XCG1R G1R gz   sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, dominant pole
+XRG1R gz  VDDR VSSA sky130_fd_pr__res_high_po w=0.35 l=1000  $ 1 MOhm, zero under the IDAC pole
 XUI  IDAC EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pull-up in power-down, L 0.5 for leakage
 XUG  G1R  EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds XKCT off in power-down
 
@@ -201,12 +201,12 @@ Cwire_rgb  RGB  VSSA 20f  $ estimate, dropped when drawn
 * ---------------------------------------------------------------- DAC units
 * Eight copies of the DAC unit in hantrim_opamp, drains joined
 .subckt hantrim_bias_dac8 VDDA IDAC OUT
-XU1 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU2 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU3 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU4 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU5 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU6 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU7 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
-XU8 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU1 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU2 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU3 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU4 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU5 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU6 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU7 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
+XU8 OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ DAC unit
 .ends hantrim_bias_dac8

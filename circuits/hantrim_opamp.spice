@@ -141,7 +141,7 @@ XCFS4 cfs3 VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 
 * ---------------------------------------------------------------- DAC parts
 * One unit, about 2 nA, set by the DAC reference in hantrim_bias
 .subckt hantrim_dac_x1 VDDA IDAC OUT
-XMU OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 8.4 um2, about 2 nA in weak inversion
+XMU OUT IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 3.4 um2, about 2 nA in weak inversion; short for a fast IDAC
 .ends hantrim_dac_x1
 
 .subckt hantrim_dac_x2 VDDA IDAC OUT
