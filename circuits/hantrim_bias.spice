@@ -146,7 +146,7 @@ XRVS3 rvs2  VBN rvs3 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12
 XRVS4 rvs3  VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four in series, about 50 nA
 
 * ------------------------------------------------------------ IDAC
-* IDAC sits on a short diode, fast against the 3 pF of DAC gates, and
+* IDAC sits on a short diode, fast against the 1.3 pF of DAC gates, and
 * G1R trims it through XKCT. The sink is a quarter of a VBN unit.
 XKD  IDAC IDAC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ short diode, about half the sink, small gate
 XKCT IDAC GC   VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ G1R sits at RMA when settled at tt, so the hold on RMA starts the loop near its end point

@@ -51,3 +51,24 @@ At ff_hot IDAC is still several mV below its final value when CAL rises. The DAC
 ## After the 32-clock settle
 
 With the settle before CAL at 32 clocks, the enwake bench (`signoff sim signoff/hantrim.toml enwake --corner tt,ss_cold,ff_hot` on 977ff53, leaves extracted) reads IDAC within 0.96 mV of its final value when CAL rises, at both EN-low times and every corner (idac_err_mv from -0.964 at ff_hot to 0.237 at tt). The search no longer runs on a settling DAC reference.
+
+## Reference that follows the pair's gm
+
+The DAC reference is now a copy of the first stage whose loop sets IDAC (doc/failures/trim-range-window.md). IDAC sits on a short diode, and the copy trims the diode's share of a quarter-unit VBN sink through XKCT, whose gate is the copy's output G1R. The wake bench prints idac_err_pct, the DAC unit current at the first decision of the search against its value at the last decision, and the row idac_settling holds it at 0.78 % (1/128) or less. The first decision is taken two clocks after RST_CMP first falls, and the last two clocks before CAL falls, 2.5 us later.
+
+The copy's output current is a few tens of nA, and it slews G1R across its compensation capacitor. Any start that leaves G1R at a rail therefore takes 5 to 10 us to recover, and the search runs on a unit current up to twice its final value. The attempts are listed in the table below, each run in the wake bench at tt (`signoff sim signoff/hantrim.toml wake --corner tt`), leaves extracted.
+
+| Attempt | Change | idac_err_pct | Run |
+|---------|--------|--------------|-----|
+| 1 | 1 pF at G1R, 2 MOhm zero, no hold of G1R | 40.8 | /work/runs/dac/wake2_tt, commit d1e9ac5 with the zero |
+| 2 | G1R held at the copy's mirror diode (RMA) during the IDAC boost | 38.2 | /work/runs/dac/wake3_tt |
+| 3 | hold released 2.8 us after the boost, when the copy runs | 36.8 | /work/runs/dac/wake5_tt, commit db4c4e6 |
+| 4 | XKCT 8 um wide, so that G1R settles at RMA | 34.9 | /work/runs/dac/wake6_tt |
+| 5 | DAC units of 0.42 um by 8 um (C of IDAC 2.4 times lower), 0.5 pF and 1 MOhm at G1R | 1.05 | /work/runs/dac/wake4_tt (XKCT 5 um) |
+| 6 | attempt 5 with XKCT 8 um wide | 0.763 | /work/runs/dac/wake7_tt, commit ebd971e |
+| 7 | attempt 6 with the hold released about 4 us after the boost (6 MOhm) | 0.948 | /work/runs/dac/wake8_tt |
+
+Attempts 1 to 4 kept the DAC units at 0.42 um by 20 um, about 3 pF on IDAC, and the loop then had to cross over near 125 kHz to keep its phase margin, too slow to settle from the start in the 7 us between the core start and the first decision. In attempts 1 and 2 the hold was released before the copy ran, and G1R wound up to the supply. The shorter unit costs about 1.6 times the mismatch of a unit.
+
+At the other corners attempt 6 gives 4.97 % at ss_cold and 0.281 % at ff_hot (`signoff sim signoff/hantrim.toml wake --corner ss_cold` and `--corner ff_hot`, commit ebd971e, leaves extracted). At ss_cold the core starts about 1.5 us later than at tt, the hold is released at 9.3 us while the copy's mirror is still coming down, and G1R is left 0.13 V above its end point, from where it slews for about 5 us. The longer hold of attempt 7 brought ss_cold to 2.87 % but left tt at 0.948 %, because the loop then has only 3.8 us at tt, so the design keeps attempt 6. idac_settling is met at tt and ff_hot and missed at ss_cold, where its best figure is 2.87 % (attempt 7). A release tied to the copy's own start (for example a delay that begins when VBN rises) instead of the EN timer would serve both corners, and was not tried.
+
