@@ -20,9 +20,9 @@ Vb5 t5 0 {vddd}
 * ------------------------------------------------------------ macro, every loop closed
 XRES  vbg tapp x tapn y z vref 0 hantrim_res
 XPNP  x z 0 hantrim_pnp
-XAMP  vdda 0 tail d1 d2 inp inn tapp tapn vcm vcm vbg g1 g2 vbn vbc idac cal t0 t1 t2 t3 t4 t5 hantrim_opamp
-XBIAS vdda 0 g2 vbg vbn vbc vcm idac en enb hantrim_bias
-XSTART vdda 0 g2 vbg en done supok hantrim_startup
+XAMP  vdda 0 tail d1 d2 inp inn tapp tapn vcm vcm vbg g1 g2 vbn vbc idac cal t0 t1 t2 t3 t4 t5 fade enb hantrim_opamp
+XBIAS vdda 0 g2 vbg vbn vbc vcm idac en enb vbl hantrim_bias
+XSTART vdda 0 g2 vbg en done supok vbl fade hantrim_startup
 XCMP  vdda 0 g1 vbn rst cal cmp hantrim_cmp
 Vrst rst 0 0
 Cload vref 0 10p

@@ -9,13 +9,14 @@
 .subckt hantrim_bias VDDA VSSA G2 VBG VBN VBC VCM IDAC EN ENB VBL
 
 * ------------------------------------------------------------ enable
-XIEP ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum logic
-XIEN ENB EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
+XIEP ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 2:1 for balanced edges, L 0.5 for leakage hot
+XIEN ENB EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width, L 0.5 for leakage hot
 * Long and narrow, so its leakage at 110 C does not walk the held G2
 XPG2 G2 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long and narrow for low leakage hot
 
 * ------------------------------------------------------------ VBN
-XPN  PN  G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MP_OUT unit copy, about 0.9 uA
+XHPN VDDC ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ header unit of MP_OUT, the same drop at the same current
+XPN  PN  G2 VDDC VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MP_OUT unit copy, about 0.9 uA
 * Tail bound. During the wake XLN saturates once the VBN diode carries the
 * current of the start-up floor multiplier (VBL from hantrim_startup), so
 * the op-amp tail stays under 1.5 times its settled current whatever G2
@@ -51,7 +52,8 @@ XDN  VBN ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * ------------------------------------------------------------ VBC
 * Two stacked bias units put VBC near 1.25 V, so the cascode sources sit
 * near 0.75 V, 0.3 V over the tail.
-XPC  VBC G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MP_OUT unit copy, about 0.9 uA
+XHPC VDDC ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ header unit of MP_OUT, the same drop at the same current
+XPC  VBC G2 VDDC VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MP_OUT unit copy, about 0.9 uA
 * Floor from VDDA through 2 MOhm, opened in power-down
 XFC  VBCF ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ floor switch, standard-Vt for low leakage
 XRFC1 VBCF rfc1 VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm, 20 in series for 2 MOhm
@@ -82,7 +84,8 @@ XDC  VBC ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * A bias unit through an Rb copy into a copy of Q1 tracks the taps'
 * common mode. The leg runs at a third of the core current, so the
 * resistor is about 3.5 times Rb to make up the lower VEB.
-XPV  VCM G2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MP_OUT unit copy, about 0.9 uA
+XHPV VDDC ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ header unit of MP_OUT, the same drop at the same current
+XPV  VCM G2 VDDC VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ MP_OUT unit copy, about 0.9 uA
 XRV1 VCM VV1 VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm each
 XRV2 VV1 VV2 VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm each
 XRV3 VV2 VV3 VSSA sky130_fd_pr__res_high_po w=1 l=300  $ 98 kOhm each
