@@ -56,7 +56,7 @@ flow:
 # Both write signoff's output beside their run folder and keep its exit
 # status, so a failed run still leaves its log and results.
 CROSSINGS        := sweeps/hantrim_crossings.toml
-CROSSING_BENCHES := stb psrr balance offset cmp detect startup powerdown wake
+CROSSING_BENCHES := stb dacstb psrr balance offset cmp detect startup powerdown wake
 CROSSING_CORNERS := ss_hot_low,ff_cold_high,ss_rc_low,ff_rc_high,ff_hot_low
 CROSSINGS_OUT    := build/signoff/hantrim_crossings
 
