@@ -72,3 +72,30 @@ Attempts 1 to 4 kept the DAC units at 0.42 um by 20 um, about 3 pF on IDAC, and 
 
 At the other corners attempt 6 gives 4.97 % at ss_cold and 0.281 % at ff_hot (`signoff sim signoff/hantrim.toml wake --corner ss_cold` and `--corner ff_hot`, commit ebd971e, leaves extracted). At ss_cold the core starts about 1.5 us later than at tt, the hold is released at 9.3 us while the copy's mirror is still coming down, and G1R is left 0.13 V above its end point, from where it slews for about 5 us. The longer hold of attempt 7 brought ss_cold to 2.87 % but left tt at 0.948 %, because the loop then has only 3.8 us at tt, so the design keeps attempt 6. idac_settling is met at tt and ff_hot and missed at ss_cold, where its best figure is 2.87 % (attempt 7). A release tied to the copy's own start (for example a delay that begins when VBN rises) instead of the EN timer would serve both corners, and was not tried.
 
+## Release of the G1R hold from the copy's own current
+
+With the slower start-up merged, the timer from EN ends the hold of G1R before the copy runs at every corner. The wake bench on 1932f85 (`signoff sim signoff/hantrim.toml wake --corner C`, leaves extracted, runs /work/runs/main/m1_wake_tt, m1_wake_ss_cold and m1_wake_ff_hot) gives the figures below.
+
+| Corner | idac_err_pct |
+|--------|--------------|
+| tt | 1.49 |
+| ss_cold | 4.42 |
+| ff_hot | 2.54 |
+
+The figure follows IDAC itself. In the runs below, 1 mV of IDAC at the first decision is about 2 % of the unit current at tt and ss_cold, so the row asks IDAC to be within about 0.4 mV of its end point 0.9 us after CAL rises.
+
+In every attempt the resistor of the release timer was replaced by XTRM, a mirror device on RMA with its source on TBD. It charges Cte only once the boost has ended and the copy's mirror carries current, so the hold ends a fixed charge after the copy starts and not a fixed time after EN. XTRM is off in power-down, where TBD and TE are both low. The attempts are listed in the table below, each run in the wake bench on the working tree ahead of 1932f85, leaves extracted, with the command `signoff sim signoff/hantrim.toml wake --corner C --out /work/runs/idac/RUN`.
+
+| Attempt | Change | tt | ss_cold | ff_hot | Runs |
+|---------|--------|----|---------|--------|------|
+| 1 | XTRM 5 um by 10 um, Cte 0.25 pF | 3.79 | 1.39 | not run | a1_wake_tt, a1_wake_ss_cold |
+| 2 | attempt 1 with Cte 0.16 pF and XKCT 7 um wide | 1.74 | 1.55 | not run | a2_wake_tt, a2_wake_ss_cold |
+| 3 | attempt 2 with XKD 2.5 um wide, the sink half a VBN unit and XKCT 14 um wide | 0.187 | 1.56 | 3.96 | a3_wake_tt, a3_wake_ss_cold, a3_wake_ff_hot |
+
+In attempt 1 the copy's mirror started to come down near 7.7 us at tt and 10.8 us at ss_cold, and the hold ended near 9.8 us and 12.8 us, read from a copy of the bench deck with the internal nodes saved. G1R was at its end point at the first decision at tt, but IDAC was still 2.2 mV low. It had followed an overshoot of G1R of about 2 mV after the release and recovered with a time constant near 1 us. RMA itself was still 15 mV above its end point at tt and 8 mV at ss_cold when the hold ended, because VBN settles until about 12 us at tt and 15 us at ss_cold. At ss_cold VBN also steps by about 3 mV near the rise of CAL.
+
+With XKCT 8 um wide, G1R settles 4.6 mV above RMA at tt and 12 mV above at ss_cold. The 7 um device of attempt 2 moved it to 6.4 mV below at tt and 3.7 mV above at ss_cold, and the shorter timer released the hold near 9.3 us at tt. Neither change brought the figure under the limit.
+
+Attempt 3 doubled the diode and the sink, and XKCT with them. It met the row at tt but broke three others. The loop crossed over at 268 kHz with 43.9 degrees of phase margin at tt (`signoff sim signoff/hantrim.toml dacstb --corner tt`, run a3_dacstb_tt), below the 45 degrees of dac_reference_stability, because the gm of XKCT doubled against the same 0.5 pF at G1R. The offset bench (runs a3_offset_tt, a3_offset_ss_cold, a3_offset_ff_hot) read a step of 80.40, 80.15 and 81.16 uV at tt, ss_cold and ff_hot, above the 80 uV of trim_step, with the range at 5.065, 5.050 and 5.113 mV. At ff_hot the wake also missed valid_after_settling at 1.262 mV. There the core starts before the boost ends, the hold ended near 6.9 us and G1R settles about 60 mV below RMA with XKCT 14 um wide, so G1R was still moving at the first decision (9.7 us) and IDAC was 2.7 mV above its end point. The dacstb bench at ss_cold and ff_hot, the enwake and powerdown benches were not run on any attempt.
+
+The circuits of 1932f85 are kept. The best figure at ss_cold is 1.39 % (attempt 1), against 4.42 % on 1932f85, but that attempt costs tt (3.79 %). The release from the copy's current removed the late start at ss_cold, where the figure fell from 4.42 % to 1.39 %. What remains is the recovery of IDAC in the few microseconds between the release and the first decision, while VBN itself is still settling. A faster loop needs a larger G1R capacitor or a lower zero to keep its phase margin, and the trim step left its limit when the diode and the sink were resized, so any such change has to pass the offset and dacstb benches before the wake.
