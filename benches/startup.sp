@@ -29,11 +29,13 @@ Cload vref 0 10p
 .meas tran done_s when v(done)=0.9 rise=1
 .csparam tsettle = {tramp + 18u}
 .csparam tend = {tramp + 20u}
+.csparam tramp_s = {tramp}
 
 .control
 save vref done vdda
 save @m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xstart.xmsink1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstart.xmsink2.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xstart.xmtie.msky130_fd_pr__pfet_01v8_lvt[gds] xdut.xstart.pd
 run
 
 * tail current, peak over the whole wake against the settled value
@@ -60,6 +62,46 @@ if done_at gt 0
   echo "floor_ua = $&floor_ua"
 else
   echo "floor_ua: DONE never rose, no figure"
+end
+
+* fade of the floor, 90 % to 10 % of XMtie's conductance at DONE
+* Measured on the 5 us ramp only. On the 1 ms ramp DONE rises before the
+* multiplier runs and there is no floor to fade. The figure is withheld
+* when the conductance is still above 10 % at the cut, since the lift of
+* FADE would end the fade there.
+let gtie = @m.xdut.xstart.xmtie.msky130_fd_pr__pfet_01v8_lvt[gds]
+let fade_ramp = done_at gt 0
+if tramp_s gt 10u
+  let fade_ramp = 0
+end
+if fade_ramp gt 0
+  let cut_at = -1
+  let pd_level = v(xdut.xstart.pd)/(v(vdda)+1m)
+  meas tran cut_at when pd_level=0.5 fall=1 td=$&done_at
+  let g_done = -1
+  meas tran g_done find gtie at=$&done_at
+  let g90 = 0.9*g_done
+  let g10 = 0.1*g_done
+  let fade_start = -1
+  let fade_end = -1
+  meas tran fade_start when gtie=$&g90 fall=1 td=$&done_at
+  meas tran fade_end when gtie=$&g10 fall=1 td=$&done_at
+  let fade_ok = 0
+  if fade_start gt 0
+    if fade_end gt fade_start
+      if cut_at gt fade_end
+        let fade_ok = 1
+      end
+    end
+  end
+  if fade_ok gt 0
+    let fade_us = (fade_end - fade_start)*1e6
+    let cut_margin_us = (cut_at - fade_end)*1e6
+    echo "fade_us = $&fade_us"
+    echo "cut_margin_us = $&cut_margin_us"
+  else
+    echo "fade_us: the floor did not fade to 10 % before the cut, no figure"
+  end
 end
 .endc
 .end
