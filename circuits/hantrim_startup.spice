@@ -84,13 +84,13 @@ XMdo_n   DONE  DONEB VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 * and VREF peaked at 1.28 to 1.31 V under supply ripple. Until DONE, XMfr
 * holds FADE one lvt threshold and a small overdrive under KR, so the ramp
 * starts from XMtie's own turn-off point at every corner. After DONE a
-* copy of the multiplier current charges Cdl at 0.07 to 0.12 V/us and XMtie
-* turns off over 1 to 2 us. Referred to VSSA, the same ramp crossed that
+* copy of the multiplier current charges Cdl at 0.05 to 0.26 V/us and XMtie
+* turns off over 1.5 to 2.7 us. Referred to VSSA, the same ramp crossed that
 * point within 0.5 us at ss_cold and had not finished at the cut at ff_hot.
-XMfr     FADE  FADE  KR    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lvt like XMtie, about 0.2 V of overdrive at 0.2 uA
+XMfr     FADE  FADE  KR    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lvt like XMtie, holds FADE just under its turn-off at 0.2 uA
 XMfpn    FADE  FG    FPS   VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 1/8 of XMfn1, 0.2 uA through XMfr
 XMfps    FPS   DONEB VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lets FADE go at DONE
-XMfq     FQ    FP    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.1 of an MP_OUT unit, 0.14 to 0.24 uA into Cdl
+XMfq     FQ    FP    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.1 of an MP_OUT unit into Cdl
 * Without XMfqc, the lifted FADE fed RS backwards through XMfq after the
 * cut, and 5 uA ran from VDDA through the replica into XMkclr at ff_hot.
 XMfqc    FQS   PDB   FQ    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ opens at the cut, blocks the path back into RS
@@ -105,8 +105,8 @@ XMdlu1   DLU   PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.
 XMdlu2   FADE  ENB   DLU   VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ open in power-down, where XMdlclr holds FADE
 * The cut is timed from DONE, not from FADE, because FADE now starts near
 * VDDA/2 at ff_hot.
-XRds     DONE  DLS   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=4000   $ 4 MOhm, 6.4 us with Cds
-XCds     DLS   VSSA  sky130_fd_pr__cap_mim_m3_1  w=30 l=30               $ 1.8 pF; cut 3.6 to 5.2 us after DONE, after the fade and before CAL
+XRds     DONE  DLS   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=4000   $ 4 MOhm, 7.2 us with Cds
+XCds     DLS   VSSA  sky130_fd_pr__cap_mim_m3_1  w=30 l=30               $ 1.8 pF; cut 3.6 to 4.8 us after DONE, after the fade and before CAL
 XMdsclr  DLS   ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cds in 10 ns
 XMdl1_p  DLB   DLS   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
 XMdl1_n  DLB   DLS   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above

@@ -79,3 +79,46 @@ VALID at ss_cold comes 1 us later than before, because the floor now holds MP_OU
 With XMdlu1 and XMdlu2 at L 0.15, the power-down current at ff_hot was 370 nA, because XMdlu2 holds the whole supply in power-down. At L 0.5 it is 141.8 nA, 20 nA above the figure before the repair.
 
 On the 1 ms ramp DONE rises at a VDDA of 0.6 to 0.84 V at ff_hot and tt, before the multiplier has the headroom to run, so the startup bench reads a floor current near 0 and 0.066 uA there (2.06 uA at ss_cold), and the floor is cut before it has done anything. The core starts by itself on that ramp (VREF 1.1949 to 1.2001 V in the same runs), so the floor_current row holds the 5 us ramp only.
+
+## 6. Fade at every corner
+
+### 6.1 Failure
+
+The floor must fade over at least 1 us at every corner, measured as the time for the conductance of XMtie to fall from 90 % to 10 % of its value at DONE. With FADE an RC ramp from DONE (2 MOhm, 1.6 pF) it took 1.53 us at tt and 0.50 us at ss_cold, and at ff_hot 19 % of the conductance was left at the cut.
+
+### 6.2 Cause
+
+XMtie turns off when FADE passes G2 less an lvt threshold. That point lies at 0.2 V of FADE at ss_cold (G2 at 0.91 V, a high threshold) and near 1.4 V at ff_hot (G2 at 1.58 V, a low threshold). A ramp referred to VSSA crossed it on its steep start at ss_cold and on its slow tail at ff_hot, and no RC constant served both before CAL.
+
+### 6.3 Repair
+
+The ramp now starts from the turn-off point of the tie and rises at a controlled slope.
+
+1. Until DONE, XMfr, an lvt pfet diode from KR, holds FADE one threshold and a small overdrive under KR against 1/8 of the multiplier current (XMfpn, switched by XMfps). FADE follows G2 up the supply ramp, as the tie's turn-off point does.
+2. From DONE, XMfq, one tenth of an MP_OUT unit fed from the multiplier, charges 2 pF on FADE at 0.05 V/us at ss_cold to 0.26 V/us at ff_hot.
+3. The cut is timed from DONE (4 MOhm, 1.8 pF on DLS), because FADE now starts near VDDA/2 at ff_hot and a delay taken from FADE would cut at once. It lands 3.6 to 4.8 us after DONE.
+4. XMfqc opens at the cut. Without it the lifted FADE fed RS backwards through XMfq, and 5 uA ran from VDDA through the replica into XMkclr at ff_hot (wake.idd_ua 29.66 uA against 24.54 uA before).
+
+The startup bench prints the fade as fade_us, and cut_margin_us from the 10 % point to the cut, on the 5 us ramp. It gives no fade figure when 10 % is not reached before the cut. The project row floor_fade holds fade_us at 1 us or more.
+
+### 6.4 Attempts
+
+Attempts 1 and 2 were run in ngspice on startup decks written by `signoff sim signoff/hantrim.toml startup --corner CORNER` on b6d984a, with the circuits of the working tree ahead of b6d984a (leaves extracted). Attempt 3 is commit ceb588d and its figures come from `signoff sim signoff/hantrim.toml startup --corner CORNER` (leaves extracted). Each cell gives the fade time, 90 % to 10 % of the conductance at DONE.
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---------|--------|----|---------|--------|
+| 1 | ramp from XMfr (w=0.42 l=4) with XMfq into 2 pF, cut from DONE with 4 MOhm and 1.6 pF | | 3.09 us | not ended at the cut, 3.2 us after DONE |
+| 2 | as 1, XMfr at l=1, 1.8 pF on DLS | 1.45 us | | 2.66 us |
+| 3 | as 2, XMfqc | 1.46 us | 2.24 us | 2.66 us |
+
+In attempt 1 XMfr held FADE 0.65 V under G2 at ff_hot, while the tie turns off at about 0.25 V, so the ramp spent its time before the fade. At l=1 XMfr holds FADE closer to the turn-off. Attempt 2 in the wake bench at ff_hot gave the 5 uA of supply current described above.
+
+### 6.5 Results
+
+The figures below come from `signoff sim signoff/hantrim.toml BENCH --corner CORNER` on ceb588d or later (leaves extracted).
+
+| Figure | tt | ss_cold | ff_hot |
+|--------|----|---------|--------|
+| startup.fade_us | 1.46 us | 2.24 us | 2.66 us |
+| startup.cut_margin_us | 2.34 us | 2.42 us | 0.73 us |
+| Conductance of XMtie at DONE | 44 uS | 32 uS | 82 uS |
