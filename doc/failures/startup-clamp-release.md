@@ -161,4 +161,4 @@ On 977ff53 (this floor, the hold repair of hantrim_opamp and the enlarged pnp an
 
 ## Faded floor and tail bound
 
-The cut at DL is replaced by a fade. XMtie is driven by FADE, DONE through 2 MOhm and 1.6 pF, and the replica, the multiplier and the tail bound are cut at DLS, about 2 us later, when FADE is also lifted to VDDA. The replica is five MP_OUT units fed by two multiplier units, and the op-amp tail is bounded at the multiplier current in the VBN leg. The reasons, the attempts and the figures are in doc/failures/wake-peak-under-injection.md.
+The cut at DL is replaced by a fade. XMtie is driven by FADE, which XMfr holds just under the tie's turn-off point until DONE and a copy of the multiplier current then raises at a controlled slope. The replica, the multiplier and the tail bound are cut at DLS, 3.6 to 4.8 us after DONE, when FADE is also lifted to VDDA. The replica is five MP_OUT units fed by two multiplier units, and the op-amp tail is bounded at the multiplier current in the VBN leg. The reasons, the attempts and the figures are in doc/failures/wake-peak-under-injection.md.

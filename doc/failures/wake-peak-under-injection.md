@@ -122,3 +122,7 @@ The figures below come from `signoff sim signoff/hantrim.toml BENCH --corner COR
 | startup.fade_us | 1.46 us | 2.24 us | 2.66 us |
 | startup.cut_margin_us | 2.34 us | 2.42 us | 0.73 us |
 | Conductance of XMtie at DONE | 44 uS | 32 uS | 82 uS |
+
+### 6.6 The 1 ms ramp
+
+On the 1 ms ramp DONE rises at a VDDA of 0.6 to 0.84 V at tt and ff_hot, before the multiplier has headroom, so FG is low and neither XMfpn nor XMfq runs. FADE stays where XMfr left it, and the cut comes 3.6 to 4.8 us later with the supply still under 0.9 V, so the floor does nothing on that ramp (startup.floor_ua 0.13 uA at tt, 0.0002 uA at ff_hot, 2.06 uA at ss_cold). For the floor to act there, DONE would have to wait for the multiplier to run, for example for FU, which moves DONE on every ramp and was not tried. The core starts by itself on that ramp (startup.vref_v 1.1949 to 1.2001 V), and the startup bench gives no fade figure there.
