@@ -89,8 +89,9 @@ XMdo_n   DONE  DONEB VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 * point within 0.5 us at ss_cold and had not finished at the cut at ff_hot.
 * In power-down XMtie is on with FADE held at VSSA and G2 at VDDA, so
 * without XMfrs, G2 fed XMdlclr through XMtie and XMfr, 43 uA at ff_hot.
-XMfrs    KRF   ENB   KR    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ open in power-down; long L for low leakage hot
-XMfr     FADE  FADE  KRF   VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lvt like XMtie, holds FADE just under its turn-off at 0.2 uA
+* A pfet switch on KR starved XMfr at ss_cold, where KR sits at 0.9 V.
+XMfr     FRD   FADE  KR    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lvt like XMtie, holds FADE just under its turn-off at 0.2 uA
+XMfrs    FADE  EN    FRD   VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ open in power-down; long L for low leakage hot
 XMfpn    FADE  FG    FPS   VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 1/8 of XMfn1, 0.2 uA through XMfr
 XMfps    FPS   DONEB VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lets FADE go at DONE
 XMfq     FQ    FP    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.1 of an MP_OUT unit into Cdl

@@ -98,6 +98,7 @@ The ramp now starts from the turn-off point of the tie and rises at a controlled
 2. From DONE, XMfq, one tenth of an MP_OUT unit fed from the multiplier, charges 2 pF on FADE at 0.05 V/us at ss_cold to 0.26 V/us at ff_hot.
 3. The cut is timed from DONE (4 MOhm, 1.8 pF on DLS), because FADE now starts near VDDA/2 at ff_hot and a delay taken from FADE would cut at once. It lands 3.6 to 4.8 us after DONE.
 4. XMfqc opens at the cut. Without it the lifted FADE fed RS backwards through XMfq, and 5 uA ran from VDDA through the replica into XMkclr at ff_hot (wake.idd_ua 29.66 uA against 24.54 uA before).
+5. XMfrs, an nfet between XMfr and FADE gated by EN, opens XMfr in power-down. There XMtie is on, with FADE held at VSSA and G2 at VDDA, and without XMfrs G2 fed XMdlclr through XMtie and XMfr (powerdown.ipd_na 43390 nA at ff_hot, 141.6 nA with XMfrs).
 
 The startup bench prints the fade as fade_us, and cut_margin_us from the 10 % point to the cut, on the 5 us ramp. It gives no fade figure when 10 % is not reached before the cut. The project row floor_fade holds fade_us at 1 us or more.
 
@@ -110,8 +111,10 @@ Attempts 1 and 2 were run in ngspice on startup decks written by `signoff sim si
 | 1 | ramp from XMfr (w=0.42 l=4) with XMfq into 2 pF, cut from DONE with 4 MOhm and 1.6 pF | | 3.09 us | not ended at the cut, 3.2 us after DONE |
 | 2 | as 1, XMfr at l=1, 1.8 pF on DLS | 1.45 us | | 2.66 us |
 | 3 | as 2, XMfqc | 1.46 us | 2.24 us | 2.66 us |
+| 4 | as 3, a pfet switch gated by ENB between KR and XMfr | | | 1.91 us |
+| 5 | as 3, the switch an nfet gated by EN between XMfr and FADE | see 6.5 | see 6.5 | see 6.5 |
 
-In attempt 1 XMfr held FADE 0.65 V under G2 at ff_hot, while the tie turns off at about 0.25 V, so the ramp spent its time before the fade. At l=1 XMfr holds FADE closer to the turn-off. Attempt 2 in the wake bench at ff_hot gave the 5 uA of supply current described above.
+Attempts 4 and 5 close the power-down path of item 5 above. In attempt 4 (commit 33d56e1) the pfet switch had only the 0.9 V of KR for its drive at ss_cold and starved XMfr, and the wake at ss_cold missed valid_after_settling (1.155 mV, wake_us 24.46 us). The nfet of attempt 5 sees FADE near VSSA at ss_cold and is fully on there. In attempt 1 XMfr held FADE 0.65 V under G2 at ff_hot, while the tie turns off at about 0.25 V, so the ramp spent its time before the fade. At l=1 XMfr holds FADE closer to the turn-off. Attempt 2 in the wake bench at ff_hot gave the 5 uA of supply current described above.
 
 ### 6.5 Results
 
