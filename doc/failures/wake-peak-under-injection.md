@@ -104,7 +104,7 @@ The startup bench prints the fade as fade_us, and cut_margin_us from the 10 % po
 
 ### 6.4 Attempts
 
-Attempts 1 and 2 were run in ngspice on startup decks written by `signoff sim signoff/hantrim.toml startup --corner CORNER` on b6d984a, with the circuits of the working tree ahead of b6d984a (leaves extracted). Attempt 3 is commit ceb588d and its figures come from `signoff sim signoff/hantrim.toml startup --corner CORNER` (leaves extracted). Each cell gives the fade time, 90 % to 10 % of the conductance at DONE.
+Attempts 1 and 2 were run in ngspice on startup decks written by `signoff sim signoff/hantrim.toml startup --corner CORNER` on b6d984a, with the circuits of the working tree ahead of b6d984a (leaves extracted). Attempts 3 to 5 were run with `signoff sim signoff/hantrim.toml startup --corner CORNER` (leaves extracted), attempt 3 at ff_hot on ceb588d and at tt and ss_cold on the working tree ahead of b6d984a before XMfqc was added, which acts only after the cut. Each cell gives the fade time, 90 % to 10 % of the conductance at DONE.
 
 | Attempt | Change | tt | ss_cold | ff_hot |
 |---------|--------|----|---------|--------|
@@ -118,13 +118,24 @@ Attempts 4 and 5 close the power-down path of item 5 above. In attempt 4 (commit
 
 ### 6.5 Results
 
-The figures below come from `signoff sim signoff/hantrim.toml BENCH --corner CORNER` on ceb588d or later (leaves extracted).
+The figures below come from `signoff sim signoff/hantrim.toml BENCH --corner CORNER` (sweeps/hantrim_crossings.toml for ss_rc_low) on 9838aec, leaves extracted. Detect at ss_cold and ff_hot ran on 33d56e1 and detect at tt on c576928, whose circuits differ from 9838aec only in XMfr's power-down path. enwake and wake_noisy were not run on this ramp.
 
-| Figure | tt | ss_cold | ff_hot |
-|--------|----|---------|--------|
-| startup.fade_us | 1.46 us | 2.24 us | 2.66 us |
-| startup.cut_margin_us | 2.34 us | 2.42 us | 0.73 us |
-| Conductance of XMtie at DONE | 44 uS | 32 uS | 82 uS |
+| Figure | tt | ss_cold | ff_hot | ss_rc_low |
+|--------|----|---------|--------|-----------|
+| startup.fade_us | 1.47 us | 2.25 us | 2.69 us | |
+| startup.cut_margin_us | 2.34 us | 2.41 us | 0.72 us | |
+| Conductance of XMtie at DONE | 44 uS | 32 uS | 84 uS | |
+| startup.floor_ua, 5 us ramp | 3.77 uA | 2.75 uA | 4.45 uA | |
+| startup.tail_peak_ratio, 5 us and 1 ms | 1.081, 1.066 | 1.005, 1.023 | 1.037, 1.122 | |
+| wake.vref_peak_v | 1.2031 V | 1.2019 V | 1.2074 V | WRC |
+| wake.valid_us | 19.85 us | 23.85 us | 16.60 us | VRC |
+| wake.wake_us | 15.98 us | 22.49 us | 16.36 us | URC |
+| wake.valid_err_mv | 0.11 mV | 0.22 mV | 0.55 mV | ERC |
+| wake.idd_ua | 18.53 uA | 15.05 uA | 24.54 uA | |
+| detect.supok_up_v, done_refires | 1.534 V, 0 | 1.537 V, 0 | 1.520 V, 0 | |
+| powerdown.ipd_na | | | 141.6 nA | |
+
+The conductance of XMtie at DONE is now 44 uS at tt against 382 uS with the ramp from VSSA, since FADE starts near the turn-off point. wake_us at ss_cold rose from 21.27 to 22.49 us, while VALID came 0.4 us earlier (23.85 us). The cut now lands 4.8 us after DONE at ss_cold, against 5.4 us before.
 
 ### 6.6 The 1 ms ramp
 
