@@ -127,10 +127,10 @@ The figures below come from `signoff sim signoff/hantrim.toml BENCH --corner COR
 | Conductance of XMtie at DONE | 44 uS | 32 uS | 84 uS | |
 | startup.floor_ua, 5 us ramp | 3.77 uA | 2.75 uA | 4.45 uA | |
 | startup.tail_peak_ratio, 5 us and 1 ms | 1.081, 1.066 | 1.005, 1.023 | 1.037, 1.122 | |
-| wake.vref_peak_v | 1.2031 V | 1.2019 V | 1.2074 V | WRC |
-| wake.valid_us | 19.85 us | 23.85 us | 16.60 us | VRC |
-| wake.wake_us | 15.98 us | 22.49 us | 16.36 us | URC |
-| wake.valid_err_mv | 0.11 mV | 0.22 mV | 0.55 mV | ERC |
+| wake.vref_peak_v | 1.2031 V | 1.2019 V | 1.2074 V | 1.2242 V |
+| wake.valid_us | 19.85 us | 23.85 us | 16.60 us | 19.73 us |
+| wake.wake_us | 15.98 us | 22.49 us | 16.36 us | 16.87 us |
+| wake.valid_err_mv | 0.11 mV | 0.22 mV | 0.55 mV | 0.05 mV |
 | wake.idd_ua | 18.53 uA | 15.05 uA | 24.54 uA | |
 | detect.supok_up_v, done_refires | 1.534 V, 0 | 1.537 V, 0 | 1.520 V, 0 | |
 | powerdown.ipd_na | | | 141.6 nA | |
