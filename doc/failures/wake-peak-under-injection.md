@@ -79,3 +79,64 @@ VALID at ss_cold comes 1 us later than before, because the floor now holds MP_OU
 With XMdlu1 and XMdlu2 at L 0.15, the power-down current at ff_hot was 370 nA, because XMdlu2 holds the whole supply in power-down. At L 0.5 it is 141.8 nA, 20 nA above the figure before the repair.
 
 On the 1 ms ramp DONE rises at a VDDA of 0.6 to 0.84 V at ff_hot and tt, before the multiplier has the headroom to run, so the startup bench reads a floor current near 0 and 0.066 uA there (2.06 uA at ss_cold), and the floor is cut before it has done anything. The core starts by itself on that ramp (VREF 1.1949 to 1.2001 V in the same runs), so the floor_current row holds the 5 us ramp only.
+
+## 6. Fade at every corner
+
+### 6.1 Failure
+
+The floor must fade over at least 1 us at every corner, measured as the time for the conductance of XMtie to fall from 90 % to 10 % of its value at DONE. With FADE an RC ramp from DONE (2 MOhm, 1.6 pF) it took 1.53 us at tt and 0.50 us at ss_cold, and at ff_hot 19 % of the conductance was left at the cut.
+
+### 6.2 Cause
+
+XMtie turns off when FADE passes G2 less an lvt threshold. That point lies at 0.2 V of FADE at ss_cold (G2 at 0.91 V, a high threshold) and near 1.4 V at ff_hot (G2 at 1.58 V, a low threshold). A ramp referred to VSSA crossed it on its steep start at ss_cold and on its slow tail at ff_hot, and no RC constant served both before CAL.
+
+### 6.3 Repair
+
+The ramp now starts from the turn-off point of the tie and rises at a controlled slope.
+
+1. Until DONE, XMfr, an lvt pfet diode from KR, holds FADE one threshold and a small overdrive under KR against 1/8 of the multiplier current (XMfpn, switched by XMfps). FADE follows G2 up the supply ramp, as the tie's turn-off point does.
+2. From DONE, XMfq, one tenth of an MP_OUT unit fed from the multiplier, charges 2 pF on FADE at 0.05 V/us at ss_cold to 0.26 V/us at ff_hot.
+3. The cut is timed from DONE (4 MOhm, 1.8 pF on DLS), because FADE now starts near VDDA/2 at ff_hot and a delay taken from FADE would cut at once. It lands 3.6 to 4.8 us after DONE.
+4. XMfqc opens at the cut. Without it the lifted FADE fed RS backwards through XMfq, and 5 uA ran from VDDA through the replica into XMkclr at ff_hot (wake.idd_ua 29.66 uA against 24.54 uA before).
+5. XMfrs, an nfet between XMfr and FADE gated by EN, opens XMfr in power-down. There XMtie is on, with FADE held at VSSA and G2 at VDDA, and without XMfrs G2 fed XMdlclr through XMtie and XMfr (powerdown.ipd_na 43390 nA at ff_hot, 141.6 nA with XMfrs).
+
+The startup bench prints the fade as fade_us, and cut_margin_us from the 10 % point to the cut, on the 5 us ramp. It gives no fade figure when 10 % is not reached before the cut. The project row floor_fade holds fade_us at 1 us or more.
+
+### 6.4 Attempts
+
+Attempts 1 and 2 were run in ngspice on startup decks written by `signoff sim signoff/hantrim.toml startup --corner CORNER` on b6d984a, with the circuits of the working tree ahead of b6d984a (leaves extracted). Attempts 3 to 5 were run with `signoff sim signoff/hantrim.toml startup --corner CORNER` (leaves extracted), attempt 3 at ff_hot on ceb588d and at tt and ss_cold on the working tree ahead of b6d984a before XMfqc was added, which acts only after the cut. Each cell gives the fade time, 90 % to 10 % of the conductance at DONE.
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---------|--------|----|---------|--------|
+| 1 | ramp from XMfr (w=0.42 l=4) with XMfq into 2 pF, cut from DONE with 4 MOhm and 1.6 pF | | 3.09 us | not ended at the cut, 3.2 us after DONE |
+| 2 | as 1, XMfr at l=1, 1.8 pF on DLS | 1.45 us | | 2.66 us |
+| 3 | as 2, XMfqc | 1.46 us | 2.24 us | 2.66 us |
+| 4 | as 3, a pfet switch gated by ENB between KR and XMfr | | | 1.91 us |
+| 5 | as 3, the switch an nfet gated by EN between XMfr and FADE | see 6.5 | see 6.5 | see 6.5 |
+
+Attempts 4 and 5 close the power-down path of item 5 above. In attempt 4 (commit 33d56e1) the pfet switch had only the 0.9 V of KR for its drive at ss_cold and starved XMfr, and the wake at ss_cold missed valid_after_settling (1.155 mV, wake_us 24.46 us). The nfet of attempt 5 sees FADE near VSSA at ss_cold and is fully on there. In attempt 1 XMfr held FADE 0.65 V under G2 at ff_hot, while the tie turns off at about 0.25 V, so the ramp spent its time before the fade. At l=1 XMfr holds FADE closer to the turn-off. Attempt 2 in the wake bench at ff_hot gave the 5 uA of supply current described above.
+
+### 6.5 Results
+
+The figures below come from `signoff sim signoff/hantrim.toml BENCH --corner CORNER` (sweeps/hantrim_crossings.toml for ss_rc_low) on 9838aec, leaves extracted. Detect at ss_cold and ff_hot ran on 33d56e1 and detect at tt on c576928, whose circuits differ from 9838aec only in XMfr's power-down path. enwake and wake_noisy were not run on this ramp.
+
+| Figure | tt | ss_cold | ff_hot | ss_rc_low |
+|--------|----|---------|--------|-----------|
+| startup.fade_us | 1.47 us | 2.25 us | 2.69 us | |
+| startup.cut_margin_us | 2.34 us | 2.41 us | 0.72 us | |
+| Conductance of XMtie at DONE | 44 uS | 32 uS | 84 uS | |
+| startup.floor_ua, 5 us ramp | 3.77 uA | 2.75 uA | 4.45 uA | |
+| startup.tail_peak_ratio, 5 us and 1 ms | 1.081, 1.066 | 1.005, 1.023 | 1.037, 1.122 | |
+| wake.vref_peak_v | 1.2031 V | 1.2019 V | 1.2074 V | 1.2242 V |
+| wake.valid_us | 19.85 us | 23.85 us | 16.60 us | 19.73 us |
+| wake.wake_us | 15.98 us | 22.49 us | 16.36 us | 16.87 us |
+| wake.valid_err_mv | 0.11 mV | 0.22 mV | 0.55 mV | 0.05 mV |
+| wake.idd_ua | 18.53 uA | 15.05 uA | 24.54 uA | |
+| detect.supok_up_v, done_refires | 1.534 V, 0 | 1.537 V, 0 | 1.520 V, 0 | |
+| powerdown.ipd_na | | | 141.6 nA | |
+
+The conductance of XMtie at DONE is now 44 uS at tt against 382 uS with the ramp from VSSA, since FADE starts near the turn-off point. wake_us at ss_cold rose from 21.27 to 22.49 us, while VALID came 0.4 us earlier (23.85 us). The cut now lands 4.8 us after DONE at ss_cold, against 5.4 us before.
+
+### 6.6 The 1 ms ramp
+
+On the 1 ms ramp DONE rises at a VDDA of 0.6 to 0.84 V at tt and ff_hot, before the multiplier has headroom, so FG is low and neither XMfpn nor XMfq runs. FADE stays where XMfr left it, and the cut comes 3.6 to 4.8 us later with the supply still under 0.9 V, so the floor does nothing on that ramp (startup.floor_ua 0.13 uA at tt, 0.0002 uA at ff_hot, 2.06 uA at ss_cold). For the floor to act there, DONE would have to wait for the multiplier to run, for example for FU, which moves DONE on every ramp and was not tried. The core starts by itself on that ramp (startup.vref_v 1.1949 to 1.2001 V), and the startup bench gives no fade figure there.
