@@ -125,7 +125,7 @@ XHDR VDDR ENB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * common mode, so the copy's body effect follows the pair's.
 XDV1  VBG  dv1  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
 XDV2  dv1  RGA  VSSA sky130_fd_pr__res_high_po w=0.35 l=1500  $ 1.46 MOhm, puts the taps under VCM for headroom at ss_cold
-XDVD  RGA  RGB  VSSA sky130_fd_pr__res_high_po w=0.35 l=56.93 $ about 57 kOhm, sets DV and so the step
+XDVD  RGA  RGB  VSSA sky130_fd_pr__res_high_po w=0.35 l=56.73 $ about 57 kOhm, sets DV and so the step in the middle of its window
 XDV3  RGB  dv3  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
 XDV4  dv3  dv4  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment
 XDV5  dv4  dv5  VSSA sky130_fd_pr__res_high_po w=0.35 l=2000  $ 1.95 MOhm segment

@@ -79,27 +79,13 @@ XMdo_n   DONE  DONEB VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 * G2 start-up clamp
 * ============================================================================
 * fade ramp and release delay
-* FADE is the gate of XMtie, so the floor fades instead of being cut. A cut
-* floor left G2 on its gate capacitance while the first stage was wound up,
-* and VREF peaked at 1.28 to 1.31 V under supply ripple. Until DONE, XMfr
-* holds FADE one lvt threshold and a small overdrive under KR, so the ramp
-* starts from XMtie's own turn-off point at every corner. After DONE a
-* copy of the multiplier current charges Cdl at 0.05 to 0.26 V/us and XMtie
-* turns off over 1.5 to 2.7 us. Referred to VSSA, the same ramp crossed that
-* point within 0.5 us at ss_cold and had not finished at the cut at ff_hot.
-* In power-down XMtie is on with FADE held at VSSA and G2 at VDDA, so
-* without XMfrs, G2 fed XMdlclr through XMtie and XMfr, 43 uA at ff_hot.
-* A pfet switch on KR starved XMfr at ss_cold, where KR sits at 0.9 V.
-XMfr     FRD   FADE  KR    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lvt like XMtie, holds FADE just under its turn-off at 0.2 uA
-XMfrs    FADE  EN    FRD   VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ open in power-down; long L for low leakage hot
-XMfpn    FADE  FG    FPS   VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 1/8 of XMfn1, 0.2 uA through XMfr
-XMfps    FPS   DONEB VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lets FADE go at DONE
-XMfq     FQ    FP    RS    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.1 of an MP_OUT unit into Cdl
-* Without XMfqc, the lifted FADE fed RS backwards through XMfq after the
-* cut, and 5 uA ran from VDDA through the replica into XMkclr at ff_hot.
-XMfqc    FQS   PDB   FQ    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ opens at the cut, blocks the path back into RS
-XMfqs    FADE  DONEB FQS   VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ charges Cdl from DONE on
-XCdl     FADE  VSSA  sky130_fd_pr__cap_mim_m3_1  w=32 l=32               $ 2 pF, sets the slope of the ramp with XMfq
+* FADE rises from DONE with 3.2 us and is the gate of XMtie, so the floor
+* fades over 1 to 2 us instead of being cut. A cut floor left G2 on its
+* gate capacitance while the first stage was wound up, and VREF peaked at
+* 1.28 to 1.31 V under supply ripple. DLS lags FADE by another 2 us and
+* cuts the replica and the multiplier once XMtie is off.
+XRdl     DONE  FADE  VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 2 MOhm, 3.2 us with Cdl
+XCdl     FADE  VSSA  sky130_fd_pr__cap_mim_m3_1  w=28 l=28               $ 1.6 pF; XMtie off about 2.5 us after DONE at tt
 XMdlclr  FADE  ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cdl in 10 ns
 * At the cut FADE is taken to VDDA. At ff_hot G2 sits 0.4 V under VDDA and
 * XMtie was still on when KR was cleared, which pulled G2 160 mV down.
@@ -107,10 +93,8 @@ XMdlclr  FADE  ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 * whole supply across it.
 XMdlu1   DLU   PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ with XMdlu2, lifts Cdl in about 30 ns
 XMdlu2   FADE  ENB   DLU   VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ open in power-down, where XMdlclr holds FADE
-* The cut is timed from DONE, not from FADE, because FADE now starts near
-* VDDA/2 at ff_hot.
-XRds     DONE  DLS   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=4000   $ 4 MOhm, 7.2 us with Cds
-XCds     DLS   VSSA  sky130_fd_pr__cap_mim_m3_1  w=30 l=30               $ 1.8 pF; cut 3.6 to 4.8 us after DONE, after the fade and before CAL
+XRds     FADE  DLS   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 2 MOhm, 2 us with Cds
+XCds     DLS   VSSA  sky130_fd_pr__cap_mim_m3_1  w=22 l=22               $ 1 pF; cut lands 1 us after XMtie is off
 XMdsclr  DLS   ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cds in 10 ns
 XMdl1_p  DLB   DLS   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width, L for low leakage hot
 XMdl1_n  DLB   DLS   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above

@@ -113,7 +113,7 @@ A second reading of the plan raised five cases. The table gives what each one sh
 3. Bounds that cannot both hold
 -------------------------------
 
-The plan asks for a trim step of at most 0.08 mV and a range of at least +/- 2.5 mV with six bits. Sixty-three steps give +/- 2.5 mV only for a step between 0.0794 and 0.080 mV, a window of under 1 %. With the flat-step reference the step no longer moves with temperature, but it still spreads 5 % over process (74.1 uV at ss_cold to 78.0 uV at ff_hot, offset bench, schematic), because the pair's transconductance over its current changes with the corner. trim_step holds everywhere, and trim_range stays unmet at 4.67 to 4.91 mV with three recorded attempts as its out_of_reach list. A seventh bit, or a smaller offset budget, would close it.
+The plan asks for a trim step of at most 0.08 mV and a range of at least +/- 2.5 mV with six bits. Sixty-three steps give +/- 2.5 mV only for a step between 0.0794 and 0.080 mV, a window of under 1 %. A unit current taken from VBG over a resistor spread 5 % over process (74.1 to 78.3 uV), because the pair's transconductance over its current changes with the corner, and trim_range stood unmet after three attempts. The DAC reference is now a quarter-scale copy of the first stage, driven by a fraction of VBG, so the step is set by ratios. The offset bench then gives 79.51 to 79.77 uV and 5.009 to 5.025 mV at the three corners (doc/failures/trim-range-window.md, attempts 4 to 6), and both rows hold with about 0.2 % of margin.
 
 4. Findings on the first build
 ------------------------------

@@ -140,3 +140,7 @@ The conductance of XMtie at DONE is now 44 uS at tt against 382 uS with the ramp
 ### 6.6 The 1 ms ramp
 
 On the 1 ms ramp DONE rises at a VDDA of 0.6 to 0.84 V at tt and ff_hot, before the multiplier has headroom, so FG is low and neither XMfpn nor XMfq runs. FADE stays where XMfr left it, and the cut comes 3.6 to 4.8 us later with the supply still under 0.9 V, so the floor does nothing on that ramp (startup.floor_ua 0.13 uA at tt, 0.0002 uA at ff_hot, 2.06 uA at ss_cold). For the floor to act there, DONE would have to wait for the multiplier to run, for example for FU, which moves DONE on every ramp and was not tried. The core starts by itself on that ramp (startup.vref_v 1.1949 to 1.2001 V), and the startup bench gives no fade figure there.
+
+### 6.7 Not kept with the DAC reference
+
+The ramp of Section 6.3 was built beside the old DAC reference. Merged with the gm-tracking DAC reference and the standard-Vt headers on MP_OUT and its copies (`signoff sim signoff/hantrim.toml wake --corner ff_hot` on the merge of 4a93660 and the ramp, leaves extracted), the wake at ff_hot missed valid_after_settling with 1.718 mV and ended at code 30. The cut lands 3.6 us after DONE at ff_hot, about 2 us before CAL. VREF swung from -10 to +16 mV over the 1.5 us after the cut and was still ringing when CAL rose at 8.85 us, so the hold capacitor took G2 in mid-swing and VREF stood 23 mV low through the search. The new reference's copy of the first stage has its tail on VBN, which the released tail bound moves at the cut, and the IDAC loop answers over microseconds. The start-up of Section 3 (commit b6d984a) was therefore kept, and its figures on the merged circuits are in the README. The floor there fades over 1.53 us at tt and less at ss_cold and ff_hot, which stays listed in signoff/pending. A cut placed either well before the settle or after CAL, or a tail bound that is released without a step on VBN, was not tried.
