@@ -214,3 +214,58 @@ The drawn pnp and resistor arrays missed their lines of the mismatch budget (0.1
      - risks emi_shift
      - Thirty-two padding units on E1, in the proportion of the 1:8 array.
      - balance_vd (balance), emi_shift and emi_refire (emi)
+
+6. Findings on the corners and layout phase
+-------------------------------------------
+
+The corners and layout phase was reviewed from its netlists, logic, benches and documents, and its findings were turned into changes of the wake, the calibration and the power. The table holds the findings of that review that bear on the circuits, numbered as the review numbered them, with the run that covers each one. A figure names its run. Unless it says otherwise, the run is ``signoff sim signoff/hantrim.toml`` of the bench named, at the corner named, on the circuits of commit 237fdcf, with hantrim_pnp, hantrim_res and hantrim_pair extracted and the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - 21
+     - The start-up floor and the op-amp tail closed a loop of gain near 1. The first stage wound up while the floor held, and at release G2 saw only its gate capacitance, so VREF peaked at 1.283 to 1.307 V under 150 mV at 10 MHz and at 1.282 V in the quiet wake at ss_rc_low.
+     - risks every wake under injection
+     - XLN in the VBN leg, biased from a replica fed by the floor multiplier, bounds the tail during the wake whatever G2 does. The floor fades through an RC ramp on the tie's gate, the replica is five MP_OUT units on two sinks, and XSCH shorts the hold capacitor's series resistor while the floor fades. The quiet wake peaks at 1.2001, 1.2003 and 1.2077 V at tt, ss_cold and ff_hot, the tail peaks at 1.012, 1.005 and 1.049 times its settled value, and the floor at DONE is 3.78, 2.71 and 4.56 uA (wake and startup benches). The fade lasts 1.52 us at tt only. A ramp from the tie's own turn-off point met 1 us at every corner, but with the new DAC reference it left VREF ringing at CAL at ff_hot, so it was not kept (doc/failures/wake-peak-under-injection.md, pending).
+     - wake_peak (wake), wake_peak_under_injection (wake_noisy at 10 and 100 MHz), tail_bound and floor_current (startup), crossings
+   * - 22
+     - VALID stays high through a supply dip with the clock stopped.
+     - functional fault of the product
+     - Not repaired in the circuits. It is a fault of the logic and stays open.
+     - signoff/pending
+   * - 23
+     - The comparator reads G1 single-ended, and asynchronous ripple charge on G1 outweighs one step.
+     - risks the calibration under ripple
+     - The DAC cells are cascoded, so the code no longer changes the capacitance at D1 and D2. DM moves 11 to 62 times less than G1 under ripple, so an equal-weight read of G1 against DM removes only 2 to 9 % of it, and a read weighted by about 37, tried only as a probe, still misread at ss_cold. The cmp bench now takes its balance from a settled loop and prints the decision time (47.5, 46 and 66 ns at tt, ss_cold and ff_hot, cmp bench on 7d9e740). Both ripple rows stay pending with five attempts (doc/failures/cmp-ripple-first-stage-charge.md).
+     - cmp_plus_1lsb_ripple and cmp_minus_1lsb_ripple (cmp, every phase and corner)
+   * - 24
+     - The trim step followed the pair's inversion level and spread 5 % over process, and IDAC settled with 1.6 us into the first bits.
+     - cause of trim_range out of reach
+     - The DAC reference is a quarter-scale copy of the first stage. A divider from VBG puts DV between its gates, and a loop sets IDAC so that 16 DAC units cancel DV, so the step is DV/64. The step is 79.70, 79.48 and 79.89 uV and the range 5.021, 5.007 and 5.033 mV at tt, ss_cold and ff_hot (offset bench), so trim_range is met. IDAC is still 1.49, 4.41 and 2.49 % from its final value at the first decision (wake bench), because the reference's hold ends on a timer from EN (doc/failures/bias-idac-settling.md, pending).
+     - trim_step, trim_step_temperature, trim_range (offset), idac_settling (wake)
+   * - 25
+     - The DAC reference loop and the floor multiplier were not shown to be stable or to start.
+     - coverage gap
+     - The dacstb bench runs a second reference from the macro's VBG, VBN and VBC, opened at G1R with voltage and current injection. Its phase margin is 54.7, 73.0 and 65.6 deg at tt, ss_cold and ff_hot (dacstb bench on 4a93660, whose reference differs from 237fdcf only in the divider). The startup bench prints the floor current at DONE on both ramps. On the 1 ms ramp DONE comes before the multiplier has headroom, so that floor is near zero at tt and ff_hot (pending).
+     - dac_reference_stability (dacstb), floor_current (startup)
+   * - 30
+     - The crossings of six benches were stale.
+     - a record that reads as current
+     - ``make crossings`` runs every block's shortest bench, the DAC reference loop included, and doc/crossings.md records it, failures too.
+     - make crossings (doc/crossings.md)
+   * - 32
+     - Power-down at ff_hot was 122 nA and the supply current 18.5 uA at tt, against the macro's budget of 50 nA and 15 uA.
+     - misses the macro's own budget
+     - A standard-Vt header opened by EN low sits on each MP_OUT unit and on each copy of G2, the DAC reference runs at 1.05 uA behind its own header, and the inverters are drawn at L = 0.5 um. The inverters took only 0.2 nA, and MP_OUT 57 nA. Power-down is 63.4 nA at ff_hot and the supply current 16.22 uA at tt (powerdown and wake benches). The rest of the leakage is the start-up tie and replica and the trim DAC's units, and a VCM leg gated by CAL left the common mode 18 mV off at the first decision (doc/failures/power-down-leakage.md, doc/failures/power-supply-current.md, pending).
+     - power_down_aim (powerdown), supply_current_aim (wake)
+   * - 37
+     - The tc curve peaked near 32 C, with a PTAT tilt of about -5.1 mV, so the box figure was 25.0 to 26.5 ppm/C against the 25 ppm/C stretch.
+     - takes the margin of tc
+     - Each Rb is two parallel strings of 67 units, so (Ra + Rb)/R3 is 10.42, and the divider is 205/212, which restores 1.200 V and keeps the divider's top at seven units for the output impedance. The curve peaks near 45 C, and the box figure is 18.7, 18.2 and 17.2 ppm/C at tt, ss_cold and ff_hot (tc bench on e4ba5e5). The array was redrawn from its script (doc/failures/res-odd-stage-exits.md).
+     - tc and tc_stretch (tc, every corner), divider_ratio_sigma and rb_ratio_sigma (signoff/hantrim_res.toml)
