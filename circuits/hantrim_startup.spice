@@ -91,8 +91,12 @@ XMdlclr  FADE  ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 * XMtie was still on when KR was cleared, which pulled G2 160 mV down.
 * At L 0.15 XMdlu2 leaked about 250 nA at ff_hot in power-down, with the
 * whole supply across it.
+* The lift also waits for DONE. Without XMdlu3, FADE held high kept PD low
+* through DLS, so a dead core with DONE low and the floor off was a DC
+* solution, and the operating point at ss_cold found it.
 XMdlu1   DLU   PD    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ with XMdlu2, lifts Cdl in about 30 ns
-XMdlu2   FADE  ENB   DLU   VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ open in power-down, where XMdlclr holds FADE
+XMdlu3   DLD   DONEB DLU   VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ as XMdlu1, open while DONE is low
+XMdlu2   FADE  ENB   DLD   VDDA  sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ open in power-down, where XMdlclr holds FADE
 XRds     FADE  DLS   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=2000   $ 2 MOhm, 2 us with Cds
 XCds     DLS   VSSA  sky130_fd_pr__cap_mim_m3_1  w=22 l=22               $ 1 pF; cut lands 1 us after XMtie is off
 XMdsclr  DLS   ENB   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties Cds in 10 ns
