@@ -138,7 +138,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout-plots: layout
 	$(LAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/hantrim_pnp.gds doc/plots/layout_pnp.png
-	$(LAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/hantrim_res.gds doc/plots/layout_res.png --window 1011,-6,1081,36
+	$(LAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/hantrim_res.gds doc/plots/layout_res.png --window 878,-6,948,36
 	$(LAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/hantrim_pair.gds doc/plots/layout_pair.png
 
 clean:

@@ -10,9 +10,10 @@ The analog blocks are hand-written SPICE subcircuits in circuits/, one a file. h
                  VDDA
    ┌───────────────┼────────────────┬──────────────────────────────┐
 hantrim_startup  hantrim_bias      hantrim_opamp                   │
- floor on G2      VBN, VBC, VCM     pair (hantrim_pair), mirror,   MP_OUT
- past DONE;       from the core;    trim DAC, cascodes, Cc, hold   │
- DONE, SUPOK      IDAC from VBG     INP/INN ◄─ TAPP, TAPN or VCM   ├──► VBG (about 1.235 V)
+ floor on G2,     VBN, VBC, VCM     pair (hantrim_pair), mirror,   MP_OUT
+ faded after      from the core;    cascoded trim DAC, Cc, hold    │
+ DONE; tail       IDAC from a copy  INP/INN ◄─ TAPP, TAPN or VCM   ├──► VBG (about 1.241 V)
+ bound; SUPOK     of the 1st stage
                                      ▲          G1 ──► hantrim_cmp ──CMP──► hantrim_cal (rtl/)
                                      └──── TRIM[5:0], CAL, RST_CMP ◄───────────┘
  hantrim_res:  VBG ─ Ra1 ─ TAPP ─ Rb1 ─ X          VBG ─ Ra2 ─ TAPN ─ Rb2 ─ Y ─ R3 ─ Z

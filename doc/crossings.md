@@ -88,17 +88,50 @@ After the repair of the supply-good start (VBGF now starts above VBG at DONE, do
 | valid_time | wake.valid_us | at most 25 us | 19.4 us | 18.9 us | 19.4 us | 20.4 us | 17.5 us |
 | wake_peak (not a row of this configuration) | wake.vref_peak_v | at most 1.26 V | 1.202 V | 1.241 V | 1.282 V (missed) | 1.206 V | 1.209 V |
 
+### Repeat on the repaired wake and calibration
+
+After the faded start-up floor, the tail bound, the gm-tracking DAC reference with cascoded cells, the standard-Vt headers and the centred tc curve, `make crossings` was run again (`signoff sim -j 2 --out build/signoff/hantrim_crossings sweeps/hantrim_crossings.toml stb dacstb psrr balance offset cmp detect startup powerdown wake --corner ss_hot_low,ff_cold_high,ss_rc_low,ff_rc_high,ff_hot_low`) on the netlists of commit 14d022b, with hantrim_pnp, hantrim_res and hantrim_pair extracted. It ran beside a run of .ci/run on the same machine and was stopped after one hour, during the cmp bench at ff_rc_high and ff_hot_low. The cmp bench at ff_cold_high, ff_rc_high and ff_hot_low and the dacstb bench at every crossing gave no figure, and signoff printed no summary, so the figures below are read from the log of each run. The start-up repair of c0a7ab9 (doc/failures/startup-dead-operating-point.md) came after this run. A figure marked (missed) is outside its row's limit.
+
+| Row | Figure | Limit | ss_hot_low | ff_cold_high | ss_rc_low | ff_rc_high | ff_hot_low |
+|-----|--------|-------|-----------|--------------|-----------|------------|------------|
+| wake_time | wake.wake_us | at most 25 us | 17.0 us | 15.7 us | 17.8 us | 21.6 us | 16.0 us |
+| valid_after_settling | wake.valid_err_mv | at most 1 mV | 0.413 mV | 0.021 mV | 0.023 mV | 1.585 mV (missed) | 0.042 mV |
+| valid_time | wake.valid_us | at most 25 us | 18.0 us | 19.6 us | 20.7 us | 21.0 us | 17.0 us |
+| wake_peak | wake.vref_peak_v | at most 1.26 V | 1.209 V | 1.197 V | 1.201 V | 1.198 V | 1.210 V |
+| idac_settling | wake.idac_err_pct | at most 0.78 % | 21.6 % (missed) | 0.11 % | 0.98 % (missed) | 4.14 % (missed) | 5.24 % (missed) |
+| (none) | wake.trim_code | | 32 | 31 | 31 | 32 | 30 |
+| power_down | powerdown.ipd_na | at most 200 nA | 6.7 nA | 4.7 nA | 2.7 nA | 5.4 nA | 62.6 nA |
+| psrr | psrr.psrr_db | at least 25 dB | 34.9 dB | 31.1 dB | 29.8 dB | 41.2 dB | 27.4 dB |
+| stability, 1 pF | stb.pm_deg | at least 45 deg | 71.1 deg | 66.1 deg | 65.7 deg | 70.8 deg | 62.7 deg |
+| stability, 10 pF | stb.pm_deg | at least 45 deg | 71.9 deg | 66.5 deg | 66.5 deg | 71.5 deg | 62.4 deg |
+| tail_bound, 5 us and 1 ms | startup.tail_peak_ratio | at most 1.5 | 1.000, 1.056 | 1.030, 1.073 | 1.038, 1.017 | 1.012, 1.189 | 1.067, 1.107 |
+| floor_current | startup.floor_ua | 2.0 to 6.0 uA | 3.59 uA | 4.36 uA | 4.35 uA | 3.38 uA | 4.36 uA |
+| (none) | startup.fade_us | at least 1 us wanted | 1.83 us | 1.37 us | 0.70 us | 2.95 us | 2.73 us |
+| balance_vd | balance.vd_pct_1g | at most 1 % | 0.101 % | 0.154 % | 0.093 % | 0.190 % | 0.130 % |
+| trim_range | offset.trim_range_mv | at least 5.0 mV | 4.957 mV (missed) | 5.017 mV | 5.035 mV | 2.671 mV (missed) | 5.032 mV |
+| trim_step | offset.lsb_uv | at most 80 uV | 78.68 uV | 79.63 uV | 79.92 uV | 42.40 uV | 79.87 uV |
+| supok_threshold | detect.supok_up_v | 1.50 to 1.60 V | 1.350 V (missed) | 1.537 V | 1.536 V | 1.351 V (missed) | 1.527 V |
+| detector_refire | detect.done_refires | 0 | 0 | 0 | 0 | 0 | 0 |
+| cmp_plus_1lsb, cmp_minus_1lsb | cmp.cmp_p1, cmp.cmp_m1 | 1, 0 | 1, 0 | no figure | 1, 0 | no figure | no figure |
+| cmp_plus_1lsb_ripple | cmp.cmp_p1_noisy | 1 | 0 (missed) | no figure | 1 | no figure | no figure |
+| cmp_minus_1lsb_ripple | cmp.cmp_m1_noisy | 0 | 1 (missed) | no figure | 1 (missed) | no figure | no figure |
+
+The quiet wake peak at ss_rc_low, missed before at 1.282 V, is now 1.201 V. Four faults are new at the crossings. SUPOK rises at 1.35 V at ss_hot_low and ff_rc_high, as it did before the supply-good repair of 0b171e1. The wake at ff_rc_high ends at code 32 and settles only 0.6 us after VALID. The DAC unit current has not settled at the first decision at four crossings, from the cause of the idac_settling row at the corners of CI. The offset bench at ff_rc_high gives half the step of the other crossings, which the wake at the same crossing, calibrated to code 32, does not bear out, so its operating point is suspect. None of these was analysed further, and each is listed in signoff/pending.
+
 ## 4. Blocks at the crossings
 
-The whole macro wakes, calibrates and settles at every crossing, and the loop, the supply rejection, the balanced inputs, the start-up at a fixed code and the power-down meet every row there. The blocks that miss a row are listed below. No circuit was changed for these runs.
+On the netlists of 14d022b the whole macro wakes and calibrates at every crossing, and the loop, the supply rejection, the balanced inputs, the start-up at a fixed code and the power-down meet every row there. The wake at ff_rc_high settles after VALID. The blocks that miss a row are listed below, and each miss is listed in signoff/pending. No circuit was changed for these runs.
 
 | Block | Crossing | Row missed | Figure | Also missed at the corners of CI |
 |-------|----------|------------|--------|----------------------------------|
-| start-up floor | ss_rc_low (present design) | wake_peak | 1.282 V | no |
-| trim DAC | every crossing (7edd16f) | trim_range | 4.62 to 4.98 mV | yes, out of reach with six bits |
-| comparator | ss_hot_low, ff_rc_high, ff_hot_low (7edd16f) | cmp_minus_1lsb_ripple | 1 | yes |
+| supply-good detector | ss_hot_low, ff_rc_high (14d022b) | supok_threshold | 1.350, 1.351 V | no |
+| whole macro | ff_rc_high (14d022b) | valid_after_settling | 1.585 mV | no |
+| DAC reference | ss_hot_low, ss_rc_low, ff_rc_high, ff_hot_low (14d022b) | idac_settling | 0.98 to 21.6 % | yes |
+| trim DAC | ss_hot_low, ff_rc_high (14d022b) | trim_range | 4.957, 2.671 mV | no |
+| comparator | ss_hot_low, ss_rc_low (14d022b) | cmp ripple rows | 0 and 1 | yes |
+| start-up floor | ss_rc_low (14d022b) | fade of at least 1 us, no row | 0.70 us | yes, at ss_cold and ff_hot |
 
-The psrr misses of the first build at ss_rc_low and ff_hot_low are gone since the filter on the cascode gate bias (doc/failures/psrr-crossings.md), and the trim step holds at every crossing with the flat-step reference. With the beta-multiplier floor the peak of VREF during the 5 us wake stays under 1.26 V at four crossings. At ss_rc_low it reaches 1.279 V before DONE on 977ff53, and 1.282 V after the supply-good repair, because the first stage pulls G2 below the floor through the tie (doc/failures/startup-clamp-release.md). On 977ff53 the detect bench read SUPOK rising at 1.350 V at ss_hot_low and ff_rc_high, because DONE rose while VBG was still below the supply-good tap and the filter on VBG kept the comparator reading a good supply. Since VBGF starts above VBG at DONE, SUPOK rises at 1.520 to 1.536 V at every crossing (doc/failures/startup-supok-vbg-sag.md). Each remaining miss stands as a row in signoff/pending.
+The psrr misses of the first build at ss_rc_low and ff_hot_low are gone since the filter on the cascode gate bias (doc/failures/psrr-crossings.md). With the tail bound and the faded floor the peak of VREF during the 5 us wake stays under 1.26 V at every crossing, where it reached 1.282 V at ss_rc_low before (doc/failures/wake-peak-under-injection.md).
 
 ## 5. Calibrated wake under 1 GHz injection
 
