@@ -36,50 +36,53 @@ The pins of the macro are listed below.
 
 ## 2. Results
 
-All figures in this section come from one run, `.ci/run` (which calls `make test`) on a fresh clone of commit 0d2c83e with an empty HOME, unless a sentence names another run. They are read from build/signoff/hantrim/spec/values.csv and the run logs of that run. In every bench hantrim_pnp, hantrim_res and hantrim_pair are extracted from their layouts, while hantrim_opamp, hantrim_bias, hantrim_startup and hantrim_cmp are simulated from their schematics, so the column "Netlist" reads "leaves extracted". signoff prints these figures as schematic, because the macro as a whole is not drawn yet. The whole CI run took 48 min of wall time on 8 cores, one ngspice thread a run, while `make wake-noisy-1g` took three more cores of the same machine for its first 16 minutes. The datasheet, doc/datasheet.md, gives every row of the specification and of the project at the three corners, with the curves of VREF against temperature, PSRR, EMI shift, noise and output impedance against frequency, the wake and interface timing, and the model. The main figures are given below.
+The figures in this section come from two runs on the same circuits, with hantrim_pnp, hantrim_res and hantrim_pair extracted from their layouts and hantrim_opamp, hantrim_bias, hantrim_startup and hantrim_cmp simulated from their schematics, so the column "Netlist" reads "leaves extracted". signoff prints these figures as schematic, because the macro as a whole is not drawn yet.
+
+- Run A is `.ci/run` (which calls `make test`) on a fresh clone of commit 14d022b with an empty HOME. It was stopped after 56 minutes, during the last benches of signoff/hantrim.toml, once it had shown the dead operating point of doc/failures/startup-dead-operating-point.md. Its figures are read from the run logs. The planted faults and the three leaf configurations were not reached in it.
+- Run B is `signoff sim signoff/hantrim.toml BENCH --corner C` on commit c0a7ab9, which adds XMdlu3 to the start-up of 14d022b so that a dead core is no operating point. It covers the wake, enwake, detect, startup, powerdown, emi (10 and 100 MHz), tc (ss_cold and ff_hot), balance (ss_cold and ff_hot), offset, dacstb and model benches. The cmp bench and `signoff run signoff/hantrim.toml --only faults` were started on c0a7ab9 and stopped for lack of time, so the comparator's figures come from the cmp bench on 7d9e740, whose first stage has the old DAC cells, and the faults were not run.
+
+The fix of c0a7ab9 acts only while DONE is low, so every wake and every operating point that run A found alive is the same in both runs. Where a cell names no run, the figure is from run B. The datasheet, doc/datasheet.md, still carries the characteristics tables and curves of the CI run of 0d2c83e, before these changes. The main figures are given below.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |-----|--------|-------|----|---------|--------|---------|
-| function_tt, function | wake.vref_v | 1.188 to 1.212 V at tt, 1.176 to 1.224 V | 1.2021 V | 1.2014 V | 1.1969 V | leaves extracted |
-| wake_time | wake.wake_us | at most 25 us | 17.4 us | 20.8 us | 16.7 us | leaves extracted |
-| valid_time | wake.valid_us | at most 25 us | 19.9 us | 23.2 us | 17.0 us | leaves extracted |
-| supply_current | wake.idd_ua | at most 30 uA at tt | 18.5 uA | | | leaves extracted |
-| power_down | powerdown.ipd_na | at most 200 nA at ff_hot | | | 122 nA | leaves extracted |
-| tc | tc.tc_ppm | at most 50 ppm/C | 25.5 ppm/C | 25.0 ppm/C | 26.5 ppm/C | leaves extracted |
-| spread | trim.vref_v, 30 samples | sigma/mean at most 0.5 % | 0.26 % | | | leaves extracted |
-| stability | stb.pm_deg, 1 pF and 10 pF | at least 45 deg | 68.9, 70.2 deg | 72.8, 73.4 deg | 62.8, 63.7 deg | leaves extracted |
-| psrr | psrr.psrr_db at 1 MHz | at least 25 dB | 37.5 dB | 35.2 dB | 34.2 dB | leaves extracted |
-| emi_shift | emi.shift_pct, worst of 10 MHz, 100 MHz and 1 GHz | at most 1 % | 0.0093 % | 0.012 % | 0.018 % | leaves extracted |
-| wake_under_injection | wake_noisy.shift_pct, worst of 10 and 100 MHz | at most 1 % | 0.172 % | 0.159 % | 0.176 % | leaves extracted |
-| noise_1hz | noise.vn_1hz_uv | reported | 41.9 uV/rtHz | 40.8 uV/rtHz | 43.0 uV/rtHz | leaves extracted |
-| model | model.vref_error_mv | at most 2 mV | 0.59 mV | 0.33 mV | 0.85 mV | leaves extracted |
-| vref_dc_load | zout.max_load_na | at least 40 nA | 48.9 nA | 44.0 nA | 54.1 nA | leaves extracted |
-| fsm_bench, fsm_reset | fsm.failures, unknown_outputs | 0 | 0, 0 | | | RTL, Icarus |
-| flow_route, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns | 0, at least 0 ns | 0, 9.04 ns, 0.093 ns | | | routed hantrim_logic, slow and fast Liberty |
-| trim_step | offset.lsb_uv | at most 80 uV | 75.8 uV | 74.2 uV | 78.3 uV | leaves extracted |
-| trim_range | offset.trim_range_mv | at least 5.0 mV | 4.78 mV (out of reach) | 4.67 mV (out of reach) | 4.93 mV (out of reach) | leaves extracted |
-| cmp_plus_1lsb_ripple | cmp.cmp_p1_noisy | 1 | 1 | 0 (open) | 1 | leaves extracted |
-| cmp_minus_1lsb_ripple | cmp.cmp_m1_noisy | 0 | 1 (open) | 0 | 1 (open) | leaves extracted |
+| function_tt, function | wake.vref_v | 1.188 to 1.212 V at tt, 1.176 to 1.224 V | 1.1999 V | 1.1985 V | 1.1959 V | leaves extracted |
+| wake_time | wake.wake_us | at most 25 us | 18.0 us | 22.7 us | 16.1 us | leaves extracted |
+| valid_time | wake.valid_us | at most 25 us | 20.73 us | 24.98 us | 16.48 us | leaves extracted |
+| valid_after_settling | wake.valid_err_mv | at most 1 mV | 0.035 mV | 0.014 mV | 0.335 mV | leaves extracted |
+| wake_peak | wake.vref_peak_v | at most 1.26 V | 1.2001 V | 1.2003 V | 1.2074 V | leaves extracted |
+| wake_peak_under_injection | wake_noisy.vref_peak_avg_v, 10 and 100 MHz | at most 1.26 V | 1.2046, 1.2008 V (A) | 1.1965, 1.2009 V (A) | 1.2353, 1.2262 V (A) | leaves extracted |
+| wake_under_injection | wake_noisy.shift_pct, 10 and 100 MHz | at most 1 % | 0.0017, 0.148 % (A) | 0.837, 0.201 % (A) | 0.176, 0.186 % (A) | leaves extracted |
+| supply_current, supply_current_aim | wake.idd_ua | at most 30 uA, budget 15 uA, at tt | 16.22 uA (budget missed) | | | leaves extracted |
+| power_down, power_down_aim | powerdown.ipd_na | at most 200 nA, budget 50 nA, at ff_hot | | | 63.4 nA (budget missed) | leaves extracted |
+| tc, tc_stretch | tc.tc_ppm | at most 50, stretch 25 ppm/C | 18.99 ppm/C (A) | not printed (NOTE) | not printed (NOTE) | leaves extracted |
+| spread | trim.vref_v, 30 samples | sigma/mean at most 0.5 % | 0.33 % (A) | | | leaves extracted |
+| stability | stb.pm_deg, 1 pF and 10 pF | at least 45 deg | 68.8, 69.7 deg (A) | 72.5, 72.8 deg (A) | 62.5, 62.5 deg (A) | leaves extracted |
+| psrr | psrr.psrr_db at 1 MHz | at least 25 dB | 36.8 dB (A) | 33.9 dB (A) | 33.8 dB (A) | leaves extracted |
+| emi_shift, emi_refire | emi.shift_pct and refires, 10, 100 MHz and 1 GHz | at most 1 %, no refire | 0.0013, 0.011 %, 0; 1 GHz not run on c0a7ab9 | 0.0887, 0.103 %, 0; 1 GHz not run on c0a7ab9 | 0.0012, 0.0099, 0.026 %, 0 (A) | leaves extracted |
+| noise_1hz | noise.vn_1hz_uv | reported | 42.2 uV/rtHz (A) | 41.1 uV/rtHz (A) | 43.4 uV/rtHz (A) | leaves extracted |
+| model | model.vref_error_mv | at most 2 mV | 0.60 mV | MODEL_SS | 0.86 mV | leaves extracted |
+| vref_dc_load | zout.max_load_na | at least 40 nA | 49.1 nA (A) | 44.2 nA (A) | 54.3 nA (A) | leaves extracted |
+| trim_step, trim_range | offset.lsb_uv, trim_range_mv | at most 80 uV, at least 5.0 mV | 79.69 uV, 5.021 mV | 79.49 uV, 5.008 mV | 79.86 uV, 5.031 mV | leaves extracted |
+| dac_reference_stability | dacstb.pm_deg | at least 45 deg | 54.7 deg | 72.9 deg | 65.7 deg | leaves extracted |
+| idac_settling | wake.idac_err_pct | at most 0.78 % | 1.49 % (missed) | 4.41 % (missed) | 2.49 % (missed) | leaves extracted |
+| tail_bound | startup.tail_peak_ratio, 5 us and 1 ms | at most 1.5 | 1.012, 1.064 | 1.005, 1.022 | 1.052, 1.120 | leaves extracted |
+| floor_current | startup.floor_ua, 5 us ramp | 2.0 to 6.0 uA | 3.78 uA | 2.71 uA | 4.57 uA | leaves extracted |
+| cmp_plus_1lsb, cmp_minus_1lsb | cmp.cmp_p1, cmp_m1 | 1, 0 | 1, 0 (7d9e740) | 1, 0 (7d9e740) | 1, 0 (7d9e740) | leaves extracted |
+| cmp_plus_1lsb_ripple, cmp_minus_1lsb_ripple | cmp.cmp_p1_noisy, cmp_m1_noisy | 1, 0 | 1, 1 (-1 missed, 7d9e740) | 0, 1 (both missed, 7d9e740) | 1, 1 (-1 missed, 7d9e740) | leaves extracted |
+| fsm_bench, fsm_reset | fsm.failures, unknown_outputs | 0 | 0, 0 (A) | | | RTL, Icarus |
+| flow_route, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns | 0, at least 0 ns | 0, 9.04 ns, 0.093 ns (A) | | | routed hantrim_logic, slow and fast Liberty |
 
-The flow times its own slow and fast Liberty corners, so its figures stand in the tt column (flow/README.md). The model is fitted at each corner from simulations of the pnp array, the resistor array and the core, and is compared with the macro at the code of a transistor search and at codes 0, 32 and 63 (model/README.md). The calibrated code of the 30 mismatch samples of the trim bench at tt lies between 17 and 40 (mean 29.4, sample standard deviation 5.8 codes).
+The flow times its own slow and fast Liberty corners, so its figures stand in the tt column (flow/README.md). The calibrated code of the 30 mismatch samples of the trim bench at tt lies between 4 and 44 (mean 30.5, sample standard deviation 9.1 codes, run A), wider than the 17 to 40 of the old DAC reference, because each sample's step now carries the offset of the reference's own copy of the first stage (signoff/pending, dac_step_mismatch).
 
-Three rows are not met. trim_range is out of reach with six bits, because the step and the range leave a window of under 1 % against a process spread of 5 % (doc/design_review.rst Section 3, three attempts in doc/failures/trim-range-window.md). The comparator, driven through the real first stage, misreads one step under 150 mV at 10 MHz at some ripple phases, because the first stage puts 49 to 68 nA of ripple current into G1 (three attempts in doc/failures/cmp-ripple-first-stage-charge.md). In the calibrated wakes under 150 mV at 10 and 100 MHz the final code differed by one from the quiet wake in five of the six runs, and VREF moved by at most 0.176 %. Each miss stands in signoff/pending, which `signoff run` prints.
+The rows not met are listed in signoff/pending with their best figures and attempts, and `signoff run` prints that list. The comparator, driven through the real first stage, still misreads one step under 150 mV at 10 MHz at some ripple phases (five attempts in doc/failures/cmp-ripple-first-stage-charge.md). The DAC unit current has not settled at the first decision of the search (idac_settling, doc/failures/bias-idac-settling.md). The supply current and the power-down current miss the macro's own budget of 15 uA and 50 nA, while the specification's 30 uA and 200 nA hold (doc/failures/power-supply-current.md, doc/failures/power-down-leakage.md). The start-up floor fades over at least 1 us only at tt (doc/failures/wake-peak-under-injection.md, Section 6.7). supok_threshold, met before, now misses at tt with 1.352 V, because VBG approaches its final value from below on the weaker floor (doc/failures/startup-supok-vbg-sag.md), and stands in signoff/pending as a regression. valid_time at ss_cold has 23 ns of margin. trim_range is now met at the three corners with about 0.15 % of margin.
 
-The four planted faults were caught in the same run: miller_switch_phase (the Miller switch on the wrong phase) by stability, q2_seven_units (Q2 wired as 28 units in the schematic and the layout script) by model with errors of 31.6 to 48.0 mV, cmp_sampled_early (CMP sampled one clock early) by fsm_bench, and pair_gate_on_inp (a layout slip in the input pair) by LVS of signoff/hantrim_pair.toml.
+The four planted faults (miller_switch_phase, q2_seven_units, cmp_sampled_early and pair_gate_on_inp) were not run on these circuits. Run A was stopped before them, and `signoff run signoff/hantrim.toml --only faults` on c0a7ab9 was stopped during its clean run for lack of time. Each patch still applies to c0a7ab9 (`git apply --check`).
 
-The three drawn leaves each have a configuration of kind analog, run in the same CI run. Each is clean in the KLayout deck and in Magic's full rules and matches its schematic in LVS. Their rows are given below.
+The leaf configurations were not reached in run A. signoff/hantrim_res.toml, whose array was redrawn, passed `signoff run` on its own on the working tree of e4ba5e5 (divider_ratio_sigma 0.0033 %, rb_ratio_sigma 0.030 %, DRC and LVS clean). signoff/hantrim_pnp.toml and signoff/hantrim_pair.toml, whose leaves did not change, were not run again.
 
-| Configuration | Row | Figure, 30 samples at tt | Limit | Verdict |
-|---------------|-----|--------------------------|-------|---------|
-| signoff/hantrim_pair.toml | pair_offset_sigma | 0.289 mV | at most 0.35 mV | PASS |
-| signoff/hantrim_pnp.toml | pnp_ratio_sigma | 0.053 % | at most 0.13 % | PASS |
-| signoff/hantrim_res.toml | divider_ratio_sigma, rb_ratio_sigma | 0.0027 %, 0.028 % | at most 0.1 %, at most 0.06 % | PASS |
+Two records run outside CI. `make crossings` was run on the netlists of 14d022b and stopped after one hour, and doc/crossings.md gives what it printed, failures too: SUPOK rises at 1.35 V at ss_hot_low and ff_rc_high, the wake at ff_rc_high settles after VALID, and the cmp bench at three crossings and the dacstb bench at all five gave no figure. The calibrated wake under 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) was last run on b7c4dba and has not been repeated.
 
-Two records run outside CI. The calibrated wake under 150 mV at 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) shifted VREF by 0.026 %, 0.0016 % and 0.030 % at tt, ss_cold and ff_hot against a quiet wake, at the same code, with the leaves extracted, on commit b7c4dba. The supply-good start of 0b171e1 came after that run. The crossing runs are recorded in doc/crossings.md. At the five crossings SUPOK now rises at 1.520 to 1.536 V, and VREF peaks above 1.26 V only at ss_rc_low (1.282 V). trim_range and the comparator's -1 step under ripple also miss there. Each miss is listed in signoff/pending.
-
-Note that the offset and cmp benches find their operating point only through ngspice's transient fallback at some corner, which signoff notes in its report. The model bench settles the core by a transient for that reason.
-
-The wake transient at tt is shown below (wake bench, leaves extracted, from the CI run above, drawn by doc/plots/plot_wake.py). It shows the start-up, where VREF peaks at 1.212 V with VDDA already at 1.8 V, the six decisions while CAL holds G2, and the settling after CAL falls.
+The wake transient at tt is shown below (wake bench, run B, leaves extracted, drawn by doc/plots/plot_wake.py). VREF approaches its final value from below without an overshoot, CAL holds G2 through the six decisions, and VALID rises at 20.73 us.
 
 ![Wake at tt](doc/plots/wake_tt.png)
 

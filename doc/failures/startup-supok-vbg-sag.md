@@ -87,3 +87,13 @@ The wake bench was also run at the five crossings of sweeps/hantrim_crossings.to
 | ff_hot_low | 15.077 us | 17.477 us | 1.1988 V | 1.2089 V | 14.7 us, 17.1 us, 1.208 V |
 
 The peak at ss_rc_low, already above 1.26 V before DONE (doc/failures/startup-clamp-release.md), is 3 mV higher.
+
+## SUPOK at 1.35 V at tt with the faded floor
+
+### Symptom
+
+With the faded floor and tail bound of doc/failures/wake-peak-under-injection.md (Section 3) and the gm-tracking DAC reference, the detect bench read supok_up_v at 1.352 V at tt, in the run of .ci/run on a fresh clone of 14d022b and with `signoff sim` on c0a7ab9 (leaves extracted). It read 1.527 V at ff_hot and 1.542 V at ss_cold, and in `make crossings` on the netlists of 14d022b 1.350 V at ss_hot_low and 1.351 V at ff_rc_high. With the ramp of Section 6 of that note in place of the fade it read 1.539, 1.542 and 1.527 V at tt, ss_cold and ff_hot (signoff sim on the merge of 4a93660 and that ramp).
+
+### Cause and state
+
+The floor now holds MP_OUT at 0.69 to 0.84 of its working current, so VBG approaches its final value from below, and more slowly at 1.35 V than before. The comparison started from VBGF above VBG at DONE then decays onto a VBG that is still below the tap TS, the case described above. No repair was made. A longer VBGF or SUPOK filter would delay VALID at ss_cold, which rises at 24.977 us against 25 us. The row stands in signoff/pending as a regression.
