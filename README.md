@@ -54,13 +54,13 @@ The fix of c0a7ab9 acts only while DONE is low, so every wake and every operatin
 | wake_under_injection | wake_noisy.shift_pct, 10 and 100 MHz | at most 1 % | 0.0017, 0.148 % (A) | 0.837, 0.201 % (A) | 0.176, 0.186 % (A) | leaves extracted |
 | supply_current, supply_current_aim | wake.idd_ua | at most 30 uA, budget 15 uA, at tt | 16.22 uA (budget missed) | | | leaves extracted |
 | power_down, power_down_aim | powerdown.ipd_na | at most 200 nA, budget 50 nA, at ff_hot | | | 63.4 nA (budget missed) | leaves extracted |
-| tc, tc_stretch | tc.tc_ppm | at most 50, stretch 25 ppm/C | 18.99 ppm/C (A) | not printed (NOTE) | not printed (NOTE) | leaves extracted |
+| tc, tc_stretch | tc.tc_ppm | at most 50, stretch 25 ppm/C | 18.99 ppm/C (A) | no figure, see below | 20.42 ppm/C | leaves extracted |
 | spread | trim.vref_v, 30 samples | sigma/mean at most 0.5 % | 0.33 % (A) | | | leaves extracted |
 | stability | stb.pm_deg, 1 pF and 10 pF | at least 45 deg | 68.8, 69.7 deg (A) | 72.5, 72.8 deg (A) | 62.5, 62.5 deg (A) | leaves extracted |
 | psrr | psrr.psrr_db at 1 MHz | at least 25 dB | 36.8 dB (A) | 33.9 dB (A) | 33.8 dB (A) | leaves extracted |
 | emi_shift, emi_refire | emi.shift_pct and refires, 10, 100 MHz and 1 GHz | at most 1 %, no refire | 0.0013, 0.011 %, 0; 1 GHz not run on c0a7ab9 | 0.0887, 0.103 %, 0; 1 GHz not run on c0a7ab9 | 0.0012, 0.0099, 0.026 %, 0 (A) | leaves extracted |
 | noise_1hz | noise.vn_1hz_uv | reported | 42.2 uV/rtHz (A) | 41.1 uV/rtHz (A) | 43.4 uV/rtHz (A) | leaves extracted |
-| model | model.vref_error_mv | at most 2 mV | 0.60 mV | MODEL_SS | 0.86 mV | leaves extracted |
+| model | model.vref_error_mv | at most 2 mV | 0.60 mV | 0.36 mV | 0.86 mV | leaves extracted |
 | vref_dc_load | zout.max_load_na | at least 40 nA | 49.1 nA (A) | 44.2 nA (A) | 54.3 nA (A) | leaves extracted |
 | trim_step, trim_range | offset.lsb_uv, trim_range_mv | at most 80 uV, at least 5.0 mV | 79.69 uV, 5.021 mV | 79.49 uV, 5.008 mV | 79.86 uV, 5.031 mV | leaves extracted |
 | dac_reference_stability | dacstb.pm_deg | at least 45 deg | 54.7 deg | 72.9 deg | 65.7 deg | leaves extracted |
@@ -72,7 +72,7 @@ The fix of c0a7ab9 acts only while DONE is low, so every wake and every operatin
 | fsm_bench, fsm_reset | fsm.failures, unknown_outputs | 0 | 0, 0 (A) | | | RTL, Icarus |
 | flow_route, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns | 0, at least 0 ns | 0, 9.04 ns, 0.093 ns (A) | | | routed hantrim_logic, slow and fast Liberty |
 
-The flow times its own slow and fast Liberty corners, so its figures stand in the tt column (flow/README.md). The calibrated code of the 30 mismatch samples of the trim bench at tt lies between 4 and 44 (mean 30.5, sample standard deviation 9.1 codes, run A), wider than the 17 to 40 of the old DAC reference, because each sample's step now carries the offset of the reference's own copy of the first stage (signoff/pending, dac_step_mismatch).
+The flow times its own slow and fast Liberty corners, so its figures stand in the tt column (flow/README.md). The tc bench at ss_cold on c0a7ab9 reached eight of its ten temperatures before the 20-minute limit stopped it on the loaded machine, with code 31 and VREF from 1.19847 to 1.20105 V from -20 C to 85 C (the tc bench on e4ba5e5, before the DAC and start-up changes, gave 18.2 ppm/C there), and the bench now has 30 minutes. The calibrated code of the 30 mismatch samples of the trim bench at tt lies between 4 and 44 (mean 30.5, sample standard deviation 9.1 codes, run A), wider than the 17 to 40 of the old DAC reference, because each sample's step now carries the offset of the reference's own copy of the first stage (signoff/pending, dac_step_mismatch).
 
 The rows not met are listed in signoff/pending with their best figures and attempts, and `signoff run` prints that list. The comparator, driven through the real first stage, still misreads one step under 150 mV at 10 MHz at some ripple phases (five attempts in doc/failures/cmp-ripple-first-stage-charge.md). The DAC unit current has not settled at the first decision of the search (idac_settling, doc/failures/bias-idac-settling.md). The supply current and the power-down current miss the macro's own budget of 15 uA and 50 nA, while the specification's 30 uA and 200 nA hold (doc/failures/power-supply-current.md, doc/failures/power-down-leakage.md). The start-up floor fades over at least 1 us only at tt (doc/failures/wake-peak-under-injection.md, Section 6.7). supok_threshold, met before, now misses at tt with 1.352 V, because VBG approaches its final value from below on the weaker floor (doc/failures/startup-supok-vbg-sag.md), and stands in signoff/pending as a regression. valid_time at ss_cold has 23 ns of margin. trim_range is now met at the three corners with about 0.15 % of margin.
 
