@@ -39,7 +39,7 @@ The pins of the macro are listed below.
 The figures in this section come from two runs on the same circuits, with hantrim_pnp, hantrim_res and hantrim_pair extracted from their layouts and hantrim_opamp, hantrim_bias, hantrim_startup and hantrim_cmp simulated from their schematics, so the column "Netlist" reads "leaves extracted". signoff prints these figures as schematic, because the macro as a whole is not drawn yet.
 
 - Run A is `.ci/run` (which calls `make test`) on a fresh clone of commit 14d022b with an empty HOME. It was stopped after 56 minutes, during the last benches of signoff/hantrim.toml, once it had shown the dead operating point of doc/failures/startup-dead-operating-point.md. Its figures are read from the run logs. The planted faults and the three leaf configurations were not reached in it.
-- Run B is `signoff sim signoff/hantrim.toml BENCH --corner C` on commit c0a7ab9, which adds XMdlu3 to the start-up of 14d022b so that a dead core is no operating point. It covers the wake, enwake, detect, startup, powerdown, emi (10 and 100 MHz), tc (ss_cold and ff_hot), balance (ss_cold and ff_hot), offset, dacstb and model benches. The cmp bench and `signoff run signoff/hantrim.toml --only faults` were started on c0a7ab9 and stopped for lack of time, so the comparator's figures come from the cmp bench on 7d9e740, whose first stage has the old DAC cells, and the faults were not run.
+- Run B is `signoff sim signoff/hantrim.toml BENCH --corner C` on commit c0a7ab9, which adds XMdlu3 to the start-up of 14d022b so that a dead core is no operating point. It covers the wake, enwake, detect, startup, powerdown, emi (10 and 100 MHz), tc (ss_cold and ff_hot), balance (ss_cold and ff_hot), offset, dacstb, model and wake_slow benches. The cmp bench and `signoff run signoff/hantrim.toml --only faults` were started on c0a7ab9 and stopped for lack of time, so the comparator's figures come from the cmp bench on 7d9e740, whose first stage has the old DAC cells, and the faults were not run.
 
 The fix of c0a7ab9 acts only while DONE is low, so every wake and every operating point that run A found alive is the same in both runs. Where a cell names no run, the figure is from run B. The datasheet, doc/datasheet.md, still carries the characteristics tables and curves of the CI run of 0d2c83e, before these changes. The main figures are given below.
 
@@ -50,6 +50,7 @@ The fix of c0a7ab9 acts only while DONE is low, so every wake and every operatin
 | valid_time | wake.valid_us | at most 25 us | 20.73 us | 24.98 us | 16.48 us | leaves extracted |
 | valid_after_settling | wake.valid_err_mv | at most 1 mV | 0.035 mV | 0.014 mV | 0.335 mV | leaves extracted |
 | wake_peak | wake.vref_peak_v | at most 1.26 V | 1.2001 V | 1.2003 V | 1.2074 V | leaves extracted |
+| wake_slow_ramp, wake_slow_peak | wake_slow.vref_v, vref_peak_v, 1 ms ramp | 1.176 to 1.224 V, at most 1.26 V | 1.1999, 1.2002 V | 1.1985, 1.1989 V | 1.1980, 1.1982 V | leaves extracted |
 | wake_peak_under_injection | wake_noisy.vref_peak_avg_v, 10 and 100 MHz | at most 1.26 V | 1.2046, 1.2008 V (A) | 1.1965, 1.2009 V (A) | 1.2353, 1.2262 V (A) | leaves extracted |
 | wake_under_injection | wake_noisy.shift_pct, 10 and 100 MHz | at most 1 % | 0.0017, 0.148 % (A) | 0.837, 0.201 % (A) | 0.176, 0.186 % (A) | leaves extracted |
 | supply_current, supply_current_aim | wake.idd_ua | at most 30 uA, budget 15 uA, at tt | 16.22 uA (budget missed) | | | leaves extracted |
