@@ -21,7 +21,20 @@ XMen_n   ENB   EN    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.
 XMtop    TOP   ENB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long L for low leakage hot, its drop is inside the ratio trim
 
 * divider, about 1 MOhm per 1000 um
-XRtop    TOP   TS    VSSA  sky130_fd_pr__res_high_po     w=0.35 l=1165   $ sets TS = 0.80 VDDA with Rbot, rising trip VBG/0.80
+XRtop    TOPX  TS    VSSA  sky130_fd_pr__res_high_po     w=0.35 l=1165   $ sets TS = 0.80 VDDA with Rbot, rising trip VBG/0.80
+
+* Floor-phase tap. From DONE until the floor is cut (DL), VBG rests on the
+* floor at 0.85 to 0.90 of its working value and rises through the fade,
+* so a comparison with TS at 0.80 of VDDA read a good supply at 1.35 V
+* (VBG 1.06 V against TS 1.10 V at tt) and SUPOK rose. In that window Rx
+* puts TS at 0.75 of VDDA: at 1.35 V TS is 1.01 V, under the floor, and at
+* 1.62 V it is 1.21 V, over VBG until SUPOK rises at ss_cold. The switches
+* short Rx before DONE (the core-alive trip keeps its chain current),
+* after the cut, and once SUPOK is high (the hysteresis of Rhys then adds).
+XRx      TOP   TOPX  VSSA  sky130_fd_pr__res_high_po     w=0.35 l=437    $ 0.44 MOhm, TS from 0.80 to 0.75 of VDDA
+XMxd     TOP   DONE  TOPX  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ shorts Rx while DONE is low; source near VDDA, full drive
+XMxp     TOP   PD    TOPX  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ shorts Rx once the floor is cut
+XMxs     TOP   SOKB  TOPX  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ shorts Rx while SUPOK is high
 XRbot1   TS    TM1   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=1200   $ 4.8 MOhm with the three below, 0.27 uA in the chain
 XRbot2   TM1   TM2   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=1200   $ as above
 XRbot3   TM2   TM3   VSSA  sky130_fd_pr__res_high_po     w=0.35 l=1200   $ as above

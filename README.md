@@ -75,13 +75,13 @@ The fix of c0a7ab9 acts only while DONE is low, so every wake and every operatin
 
 The flow times its own slow and fast Liberty corners, so its figures stand in the tt column (flow/README.md). The tc bench at ss_cold on c0a7ab9 reached eight of its ten temperatures before the 20-minute limit stopped it on the loaded machine, with code 31 and VREF from 1.19847 to 1.20105 V from -20 C to 85 C (the tc bench on e4ba5e5, before the DAC and start-up changes, gave 18.2 ppm/C there), and the bench now has 30 minutes. The calibrated code of the 30 mismatch samples of the trim bench at tt lies between 4 and 44 (mean 30.5, sample standard deviation 9.1 codes, run A), wider than the 17 to 40 of the old DAC reference, because each sample's step now carries the offset of the reference's own copy of the first stage (signoff/pending, dac_step_mismatch).
 
-The rows not met are listed in signoff/pending with their best figures and attempts, and `signoff run` prints that list. The comparator, driven through the real first stage, still misreads one step under 150 mV at 10 MHz at some ripple phases (five attempts in doc/failures/cmp-ripple-first-stage-charge.md). The DAC unit current has not settled at the first decision of the search (idac_settling, doc/failures/bias-idac-settling.md). The supply current and the power-down current miss the macro's own budget of 15 uA and 50 nA, while the specification's 30 uA and 200 nA hold (doc/failures/power-supply-current.md, doc/failures/power-down-leakage.md). The start-up floor fades over at least 1 us only at tt (doc/failures/wake-peak-under-injection.md, Section 6.7). supok_threshold, met before, now misses at tt with 1.352 V, because VBG approaches its final value from below on the weaker floor (doc/failures/startup-supok-vbg-sag.md), and stands in signoff/pending as a regression. valid_time at ss_cold has 23 ns of margin. trim_range is now met at the three corners with about 0.15 % of margin.
+The rows not met are listed in signoff/pending with their best figures and attempts, and `signoff run` prints that list. The comparator, driven through the real first stage, still misreads one step under 150 mV at 10 MHz at some ripple phases (five attempts in doc/failures/cmp-ripple-first-stage-charge.md). The DAC unit current has not settled at the first decision of the search (idac_settling, doc/failures/bias-idac-settling.md). The supply current and the power-down current miss the macro's own budget of 15 uA and 50 nA, while the specification's 30 uA and 200 nA hold (doc/failures/power-supply-current.md, doc/failures/power-down-leakage.md). The start-up floor fades over at least 1 us only at tt (doc/failures/wake-peak-under-injection.md, Section 6.7). supok_threshold, which missed at tt with 1.352 V because VBG approaches its final value from below on the weaker floor, is met again with a lower supply-good tap from DONE until the floor is cut (doc/failures/startup-supok-vbg-sag.md); at the crossing ss_hot_low SUPOK still rises at 1.35 V, from an early DONE, and that miss stays in signoff/pending. valid_time at ss_cold keeps about one clock of margin. trim_range is now met at the three corners with about 0.15 % of margin.
 
 The four planted faults (miller_switch_phase, q2_seven_units, cmp_sampled_early and pair_gate_on_inp) were not run on these circuits. Run A was stopped before them, and `signoff run signoff/hantrim.toml --only faults` on c0a7ab9 was stopped during its clean run for lack of time. Each patch still applies to c0a7ab9 (`git apply --check`).
 
 The leaf configurations were not reached in run A. signoff/hantrim_res.toml, whose array was redrawn, passed `signoff run` on its own on the working tree of e4ba5e5 (divider_ratio_sigma 0.0033 %, rb_ratio_sigma 0.030 %, DRC and LVS clean). signoff/hantrim_pnp.toml and signoff/hantrim_pair.toml, whose leaves did not change, were not run again.
 
-Two records run outside CI. `make crossings` was run on the netlists of 14d022b and stopped after one hour, and doc/crossings.md gives what it printed, failures too: SUPOK rises at 1.35 V at ss_hot_low and ff_rc_high, the wake at ff_rc_high settles after VALID, and the cmp bench at three crossings and the dacstb bench at all five gave no figure. The calibrated wake under 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) was last run on b7c4dba and has not been repeated.
+Two records run outside CI. `make crossings` was run on the netlists of 14d022b and stopped after one hour, and doc/crossings.md gives what it printed, failures too: SUPOK rises at 1.35 V at ss_hot_low and ff_rc_high (with the floor-phase tap, at ss_hot_low only, doc/crossings.md), the wake at ff_rc_high settles after VALID, and the cmp bench at three crossings and the dacstb bench at all five gave no figure. The calibrated wake under 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) was last run on b7c4dba and has not been repeated.
 
 The wake transient at tt is shown below (wake bench, run B, leaves extracted, drawn by doc/plots/plot_wake.py). VREF approaches its final value from below without an overshoot, CAL holds G2 through the six decisions, and VALID rises at 20.73 us.
 

@@ -118,13 +118,30 @@ After the faded start-up floor, the tail bound, the gm-tracking DAC reference wi
 
 The quiet wake peak at ss_rc_low, missed before at 1.282 V, is now 1.201 V. Four faults are new at the crossings. SUPOK rises at 1.35 V at ss_hot_low and ff_rc_high, as it did before the supply-good repair of 0b171e1. The wake at ff_rc_high ends at code 32 and settles only 0.6 us after VALID. The DAC unit current has not settled at the first decision at four crossings, from the cause of the idac_settling row at the corners of CI. The offset bench at ff_rc_high gives half the step of the other crossings, which the wake at the same crossing, calibrated to code 32, does not bear out, so its operating point is suspect. None of these was analysed further, and each is listed in signoff/pending.
 
+### Supply-good tap in the floor phase
+
+With the floor-phase tap of the start-up (doc/failures/startup-supok-vbg-sag.md, section on the faded floor), the detect and wake benches were run at the five crossings with `signoff sim -j 5 sweeps/hantrim_crossings.toml detect` and `... wake --corner ss_hot_low,ff_cold_high,ss_rc_low,ff_rc_high,ff_hot_low`, on the working tree ahead of the commit that brings the tap (b848027 with the tap), leaves extracted. The other benches were not run again.
+
+| Row | Bench and figure | Limit | ss_hot_low | ff_cold_high | ss_rc_low | ff_rc_high | ff_hot_low |
+|-----|------------------|-------|-----------:|-------------:|----------:|-----------:|-----------:|
+| supok_threshold | detect.supok_up_v | 1.50 to 1.60 V | 1.350 V (missed) | 1.544 V | 1.544 V | 1.547 V | 1.533 V |
+| detector_refire | detect.done_refires | 0 | 0 | 0 | 0 | 0 | 0 |
+| wake_time | wake.wake_us | at most 25 us | 16.6 us | 15.6 us | 17.7 us | 21.6 us | 15.7 us |
+| valid_time | wake.valid_us | at most 25 us | 17.7 us | 19.5 us | 20.6 us | 21.0 us | 17.1 us |
+| valid_after_settling | wake.valid_err_mv | at most 1 mV | 0.302 mV | 0.019 mV | 0.022 mV | 1.529 mV (missed) | 0.613 mV |
+| wake_peak | wake.vref_peak_v | at most 1.26 V | 1.207 V | 1.197 V | 1.202 V | 1.198 V | 1.209 V |
+| idac_settling | wake.idac_err_pct | at most 0.78 % | 22.7 % (missed) | 0.02 % | 1.03 % (missed) | 4.17 % (missed) | 6.19 % (missed) |
+| (none) | wake.trim_code | | 32 | 31 | 31 | 32 | 30 |
+
+The tap mends ff_rc_high. At ss_hot_low SUPOK still rises at 1.35 V, from another cause, found in the threshold run of the deck that signoff built there (ngspice, start-up nodes saved): during the ramp to 1.35 V the chain never lifts A over the alive gate's threshold at 110 C, so DONE rises at 5.3 us with VBG at only 0.70 V, far under the floor. VBG then climbs through 0.83 V at 6 us and reaches the tap TS (1.06 V) only near 7.7 us, so the comparator reads a good supply for about 1.4 us and SUPOK rises at 6.7 us. A lower floor-phase tap would hold SUPOK low there, but at 1.62 V it would fall under VBG and delay SUPOK at ss_cold past the 25 us of valid_time. No repair was made, and the miss stays in signoff/pending.
+
 ## 4. Blocks at the crossings
 
 On the netlists of 14d022b the whole macro wakes and calibrates at every crossing, and the loop, the supply rejection, the balanced inputs, the start-up at a fixed code and the power-down meet every row there. The wake at ff_rc_high settles after VALID. The blocks that miss a row are listed below, and each miss is listed in signoff/pending. No circuit was changed for these runs.
 
 | Block | Crossing | Row missed | Figure | Also missed at the corners of CI |
 |-------|----------|------------|--------|----------------------------------|
-| supply-good detector | ss_hot_low, ff_rc_high (14d022b) | supok_threshold | 1.350, 1.351 V | no |
+| supply-good detector | ss_hot_low (b848027 with the floor-phase tap); ff_rc_high too on 14d022b | supok_threshold | 1.350 V | no |
 | whole macro | ff_rc_high (14d022b) | valid_after_settling | 1.585 mV | no |
 | DAC reference | ss_hot_low, ss_rc_low, ff_rc_high, ff_hot_low (14d022b) | idac_settling | 0.98 to 21.6 % | yes |
 | trim DAC | ss_hot_low, ff_rc_high (14d022b) | trim_range | 4.957, 2.671 mV | no |

@@ -96,4 +96,33 @@ With the faded floor and tail bound of doc/failures/wake-peak-under-injection.md
 
 ### Cause and state
 
-The floor now holds MP_OUT at 0.69 to 0.84 of its working current, so VBG approaches its final value from below, and more slowly at 1.35 V than before. The comparison started from VBGF above VBG at DONE then decays onto a VBG that is still below the tap TS, the case described above. No repair was made. A longer VBGF or SUPOK filter would delay VALID at ss_cold, which rises at 24.977 us against 25 us. The row stands in signoff/pending as a regression.
+The floor now holds MP_OUT at 0.69 to 0.84 of its working current, so VBG approaches its final value from below, and more slowly at 1.35 V than before. The comparison started from VBGF above VBG at DONE then decays onto a VBG that is still below the tap TS, the case described above. A longer VBGF or SUPOK filter would delay VALID at ss_cold, which rose at 24.977 us against 25 us in that run.
+
+### Attempts
+
+The threshold run of the detect bench was repeated in ngspice on the decks that `signoff sim` built on b848027 (leaves extracted), with the block's netlist replaced. In the block of b848027 at tt, DONE rose at 9.52 us with VBG on the floor at 1.056 V, under TS at 1.10 V, and SUPOK rose. The margin is the least of VBGF - TS from 50 ns after DONE to the floor's cut (negative reads a good supply), and FS the peak of the SUPOK filter node. The wake figures come from the wake deck built the same way at ss_cold.
+
+| Variant | tt, 1.35 V | ss_cold, 1.35 V | ff_hot, 1.35 V | wake at ss_cold |
+|---|---|---|---|---|
+| block of b848027 | SUPOK rose | held; supok_up_v 1.542 V (signoff sim on c0a7ab9) | held; supok_up_v 1.527 V (signoff sim on c0a7ab9) | VALID 24.977 us (signoff sim on c0a7ab9) |
+| Rx tap (below) and Rdeg 1.0 MOhm | margin 12 mV | margin 132 mV | DONE at 4.19 us with VBG 0.837 V, margin -28.6 mV, SUPOK rose | DONE 10.30 us, SUPOK 11.71 us, VALID 23.60 us |
+| Rdeg 1.2 MOhm (the note of that run does not say whether the Rx tap was in) | not run | not run | not run | VALID 24.10 us |
+| Rx tap, Rdeg 1.4 MOhm (kept) | margin about 15 mV, FS 0.18 V; supok_up_v 1.5455 V (signoff sim) | held; supok_up_v 1.5483 V (signoff sim) | held; supok_up_v 1.5328 V (signoff sim) | DONE 11.52 us, SUPOK 12.93 us, VALID 24.852 us |
+
+Rdeg lifts the core-alive trip; a smaller Rdeg lets DONE rise earlier at ss_cold and gives VALID more margin. With Rdeg at 1.0 MOhm, DONE trips early enough at ff_hot to find VBG far under its floor, so the earlier trip that would give VALID more margin at ss_cold cannot be had this way; Rdeg stays at 1.4 MOhm.
+
+### Fix
+
+From DONE until the floor is cut, a resistor Rx of 0.44 MOhm in series above Rtop lowers TS from 0.80 to 0.75 of VDDA. At 1.35 V TS is then 1.01 V, under the floor's VBG, and at 1.62 V it is 1.21 V, still over VBG until SUPOK rises at ss_cold. Three pfets short Rx: before DONE (so the core-alive trip keeps its chain current), once the floor is cut, and while SUPOK is high (so the hysteresis of Rhys adds as before). In power-down the switch on PD is on and the chain is cut by Mtop, so no leg is added.
+
+`signoff sim` on the working tree ahead of the commit that brings this section (b848027 with this block, leaves extracted) gave:
+
+| Corner | supok_up_v | supok_down_v | done_refires | valid_us (wake bench) | power_down (powerdown bench) |
+|---|---|---|---|---|---|
+| tt | 1.5455 V | 1.4885 V | 0 | 20.727 us | |
+| ss_cold | 1.5483 V | 1.4867 V | 0 | 24.852 us | |
+| ff_hot | 1.5328 V | 1.4797 V | 0 | 16.477 us | 63.39 nA |
+
+The startup bench holds startup, tail_bound and floor_current at the three corners with the figures of the README, and the wake bench gives the same valid_us at tt and ss_cold as without the tap. valid_time at ss_cold keeps 148 ns of margin, about one clock; it depends on SUPOK rising just before a clock edge, and the next edge would still hold the limit.
+
+At the crossings of sweeps/hantrim_crossings.toml the tap mends ff_rc_high (1.547 V), but at ss_hot_low SUPOK still rises at 1.350 V, from an early DONE: at 110 C and 1.35 V, DONE rises with VBG at only 0.70 V, and VBG passes the tap about 2.4 us later (doc/crossings.md). That miss stays in signoff/pending as crossing_supok_threshold.
