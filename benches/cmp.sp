@@ -72,6 +72,11 @@ Ccmp   cmp  0 10f
 .control
 set num_threads=1
 set fail = 0
+* Where op falls back to its transient op, that runs for 50 us instead of
+* ngspice's 10 us. At ss_cold the start-up takes about 17 us to cut its
+* floor, and a 10 us transient op left FADE at 0.77 V, so the loop at code
+* 0 still moved by 85 uV over the settling below and the bench failed.
+optran 1 1 1 100n 50u 0
 
 * ============================================================================
 * Step and balance from the closed loop
@@ -93,6 +98,7 @@ foreach c 0 63 32
   op
   if v(done) lt 0.5 * v(vdda)
     set fail = 1
+    echo "cmp bench: error: the core is not alive (DONE low) at the operating point of code $c"
   end
   tran 10n 5u 0 10n
   linearize v(tapn) v(tapp)
@@ -101,10 +107,12 @@ foreach c 0 63 32
     let early = mean(v(tapn)[350,400] - v(tapp)[350,400])
     if abs(vin - early) gt 2e-6
       set fail = 1
+      echo "cmp bench: error: the closed loop at code $c still moved by more than 2 uV"
     end
     set vin_$c = "$&vin"
   else
     set fail = 1
+    echo "cmp bench: error: the closed-loop transient at code $c ended short"
     set vin_$c = 0
   end
 end
@@ -114,6 +122,7 @@ let lsb = abs($vin_63 - $vin_0) / 63
 let balance = $vin_32
 if lsb le 0
   set fail = 1
+  echo "cmp bench: error: the step read from codes 0 and 63 is not positive"
 end
 set lsb = "$&lsb"
 set balance = "$&balance"
@@ -166,6 +175,7 @@ repeat 4
     set dec_$n = $&dec
   else
     set fail = 1
+    echo "cmp bench: error: a quiet decision run ended short"
   end
 
   * Decision time, from the reset's release at 3.226 us (sample 6452)
@@ -200,6 +210,7 @@ repeat 4
       end
     else
       set fail = 1
+      echo "cmp bench: error: a quiet decision run ended short of its window"
     end
   end
 
@@ -212,6 +223,7 @@ repeat 4
       set ioff = $&ib
     else
       set fail = 1
+      echo "cmp bench: error: the supply current run ended short"
     end
   end
   let k = k + 1
@@ -249,6 +261,7 @@ foreach ph 0 90 180 270
       end
     else
       set fail = 1
+      echo "cmp bench: error: a run under ripple ended short"
     end
   end
 end
@@ -279,6 +292,7 @@ repeat 2
     set dec_$n = $&dec
   else
     set fail = 1
+    echo "cmp bench: error: a run after a 16-step trial ended short"
   end
   let k = k + 1
 end
@@ -313,6 +327,7 @@ foreach steps $lo $hi
     end
   else
     set fail = 1
+    echo "cmp bench: error: a threshold bracket run ended short"
   end
 end
 
@@ -335,6 +350,7 @@ if $bracket eq 1
       end
     else
       set fail = 1
+      echo "cmp bench: error: a threshold search run ended short"
     end
   end
   let thr = 0.5 * ($lo + $hi)

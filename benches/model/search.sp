@@ -5,7 +5,14 @@ Hantrim model search on the transistors
 * The macro starts at its operating point with EN high. The logic is reset
 * for its first 200 ns and then runs the whole search with its own 8 MHz
 * timing in one continuous transient.
-.options num_threads=1
+*
+* The logic is in reset while the operating point is solved, so the point is
+* taken without alternating between the analog and the event-driven
+* solution (noopalter). With the core of tests/faults/q2_seven_units.patch
+* at ss_cold, DONE and SUPOK sat near the bridge thresholds and the
+* alternation failed after ten rounds, which voided the run; with noopalter
+* the same deck ran and gave VREF 1.167 V at code 31.
+.options num_threads=1 noopalter
 
 * ------------------------------------------------------------ supplies
 Vdda vdda_s 0 {vdd}
