@@ -232,7 +232,7 @@ The corners and layout phase was reviewed from its netlists, logic, benches and 
    * - 21
      - The start-up floor and the op-amp tail closed a loop of gain near 1. The first stage wound up while the floor held, and at release G2 saw only its gate capacitance, so VREF peaked at 1.283 to 1.307 V under 150 mV at 10 MHz and at 1.282 V in the quiet wake at ss_rc_low.
      - risks every wake under injection
-     - XLN in the VBN leg, biased from a replica fed by the floor multiplier, bounds the tail during the wake whatever G2 does. The floor fades through an RC ramp on the tie's gate, the replica is five MP_OUT units on two sinks, and XSCH shorts the hold capacitor's series resistor while the floor fades. The quiet wake peaks at 1.2001, 1.2003 and 1.2077 V at tt, ss_cold and ff_hot, the tail peaks at 1.012, 1.005 and 1.049 times its settled value, and the floor at DONE is 3.78, 2.71 and 4.56 uA (wake and startup benches). The fade lasts 1.52 us at tt only. A ramp from the tie's own turn-off point met 1 us at every corner, but with the new DAC reference it left VREF ringing at CAL at ff_hot, so it was not kept (doc/failures/wake-peak-under-injection.md, pending). The weaker floor lets SUPOK rise at 1.352 V at tt in the detect bench, a regression that stays pending (doc/failures/startup-supok-vbg-sag.md), and the lift of the fade made a dead core an operating point until XMdlu3 (commit c0a7ab9, doc/failures/startup-dead-operating-point.md).
+     - XLN in the VBN leg, biased from a replica fed by the floor multiplier, bounds the tail during the wake whatever G2 does. The floor fades through an RC ramp on the tie's gate, the replica is five MP_OUT units on two sinks, and XSCH shorts the hold capacitor's series resistor while the floor fades. The quiet wake peaks at 1.2001, 1.2003 and 1.2077 V at tt, ss_cold and ff_hot, the tail peaks at 1.012, 1.005 and 1.049 times its settled value, and the floor at DONE is 3.78, 2.71 and 4.56 uA (wake and startup benches). The fade lasts 1.52 us at tt only. A ramp from the tie's own turn-off point met 1 us at every corner, but with the new DAC reference it left VREF ringing at CAL at ff_hot, so it was not kept (doc/failures/wake-peak-under-injection.md, pending). The weaker floor let SUPOK rise at 1.352 V at tt in the detect bench; a supply-good tap lowered to 0.75 of VDDA from DONE to the floor's cut gives 1.546, 1.548 and 1.533 V at tt, ss_cold and ff_hot, and the crossing ss_hot_low, where DONE rises early, still misses and stays pending (detect bench with signoff sim, leaves extracted, doc/failures/startup-supok-vbg-sag.md), and the lift of the fade made a dead core an operating point until XMdlu3 (commit c0a7ab9, doc/failures/startup-dead-operating-point.md).
      - wake_peak (wake), wake_peak_under_injection (wake_noisy at 10 and 100 MHz), tail_bound and floor_current (startup), crossings
    * - 22
      - VALID stays high through a supply dip with the clock stopped.
