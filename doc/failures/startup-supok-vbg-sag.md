@@ -126,3 +126,17 @@ From DONE until the floor is cut, a resistor Rx of 0.44 MOhm in series above Rto
 The startup bench holds startup, tail_bound and floor_current at the three corners with the figures of the README, and the wake bench gives the same valid_us at tt and ss_cold as without the tap. valid_time at ss_cold keeps 148 ns of margin, about one clock; it depends on SUPOK rising just before a clock edge, and the next edge would still hold the limit.
 
 At the crossings of sweeps/hantrim_crossings.toml the tap mends ff_rc_high (1.547 V), but at ss_hot_low SUPOK still rises at 1.350 V, from an early DONE: at 110 C and 1.35 V, DONE rises with VBG at only 0.70 V, and VBG passes the tap about 2.4 us later (doc/crossings.md). That miss stays in signoff/pending as crossing_supok_threshold.
+
+### Attempts at ss_hot_low
+
+The threshold run was repeated in ngspice on the detect deck that `signoff sim` of sweeps/hantrim_crossings.toml built at ss_hot_low on the working tree ahead of the commit of the tap (leaves extracted), with the start-up's lines replaced in the deck's netlist and the run cut at 30 us. The margin is the least of VBGF - TS from 50 ns after DONE to the floor's cut.
+
+| Variant | DONE | VBG at DONE | margin | SUPOK |
+|---|---|---|---|---|
+| block with the tap | 5.28 us | 0.694 V | -184 mV | rose at 6.70 us |
+| XCa 200 fF instead of 100 fF, so A follows the ramp | 8.78 us | 1.026 V | -43 mV | rose at 10.23 us |
+| XCa 400 fF | 10.23 us | 1.038 V | -45 mV | rose at 11.65 us |
+| XCa 200 fF, Rx 0.7 MOhm | 8.73 us | 1.025 V | -38 mV | rose at 10.18 us |
+| XCa 200 fF, Rx 1.0 MOhm | 8.73 us | 1.025 V | -33 mV | rose at 10.18 us |
+
+A larger XCa holds A over the alive threshold through the ramp, and DONE then waits for VBG near 1.03 V, the floor's level there. SUPOK still rises, because TS starts from the level that A held it at before DONE (1.18 V) and settles through Cts and the chain for more than the SUPOK filter's 1 us, while VBGF, started high by Cvp, has already come down onto VBG at 1.03 to 1.05 V. A larger Rx lowers only the end of that settling and slows it. None of these was kept: each moves DONE at the corners of CI, which was not run, and none holds SUPOK low at ss_hot_low.
