@@ -5,7 +5,14 @@ Hantrim temperature coefficient, calibrated at each temperature
 * Each temperature is one continuous transient from the operating point: the
 * logic is held in reset for 200 ns and then runs the whole search on the
 * transistor comparator path with its own 8 MHz timing, as in trim.sp.
-.options num_threads=1
+*
+* The logic is in reset while each operating point is solved, so the point
+* is taken without alternating between the analog and the event-driven
+* solution (noopalter). At ss_cold and -20 C, in the run of .ci/run on a
+* fresh clone of 8786b5a, the alternation failed after ten rounds at the
+* operating point and again at the transient's own, and that temperature
+* gave no figure.
+.options num_threads=1 noopalter
 
 * ------------------------------------------------------------ supplies
 Vdda vdda_s 0 {vdd}

@@ -13,3 +13,7 @@ A deck with `.options maxopalter=200` in place of ten rounds was still running a
 ## 3. Fix
 
 search.sp takes its operating point with `.options noopalter`, without the alternation; the logic takes the bridged levels from the first time step on, while it is still in reset. On the copy with the fault, `signoff sim signoff/hantrim.toml model --corner ss_cold` then ran to the end and gave VREF 1.1674 V at code 31 against 1.1986 V from the model, so the row model misses with 31.5 mV, as the fault requires. On the unchanged macro the same run at ss_cold gave code 31 from both, VREF 1.1985 V, and the row model holds with 0.32 mV (runs on the working tree ahead of the commit that brings this note, leaves extracted).
+
+## 4. The tc bench at ss_cold
+
+The tc bench has the same structure: each temperature is one transient from an operating point with the logic held in reset for 200 ns. In the run of .ci/run on a fresh clone of 8786b5a (with the supply-good tap of the start-up), the operating point at ss_cold and -20 C failed on the same alternation, once at `op` and once at the transient's own operating point, so that temperature had no VREF and the bench printed no figure; the other nine temperatures ran. benches/tc.sp now also sets `.options noopalter`. With it, `signoff sim signoff/hantrim.toml tc --corner ss_cold` on the working tree ahead of the commit that brings this section (leaves extracted) gave VREF 1.19854 V at code 31 at -20 C and the figures in README.md, Section 2.
