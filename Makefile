@@ -88,7 +88,12 @@ wake-noisy-1g: check-tools cosim layout
 unit:
 	$(PYTHON) tests/run.py
 
+# The open items are printed first, whatever the verdicts below; signoff
+# prints only those under which something fails.
 signoff: check-tools cosim layout
+	@test -f signoff/pending || { echo "error: signoff/pending is missing" >&2; exit 1; }
+	@echo "== open items, signoff/pending ($$(grep -c . signoff/pending) rows)"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -36,54 +36,49 @@ The pins of the macro are listed below.
 
 ## 2. Results
 
-The figures in this section come from two runs on the same circuits, with hantrim_pnp, hantrim_res and hantrim_pair extracted from their layouts and hantrim_opamp, hantrim_bias, hantrim_startup and hantrim_cmp simulated from their schematics, so the column "Netlist" reads "leaves extracted". signoff prints these figures as schematic, because the macro as a whole is not drawn yet.
-
-- Run A is `.ci/run` (which calls `make test`) on a fresh clone of commit 14d022b with an empty HOME. It was stopped after 56 minutes, during the last benches of signoff/hantrim.toml, once it had shown the dead operating point of doc/failures/startup-dead-operating-point.md. Its figures are read from the run logs. The planted faults and the three leaf configurations were not reached in it.
-- Run B is `signoff sim signoff/hantrim.toml BENCH --corner C` on commit c0a7ab9, which adds XMdlu3 to the start-up of 14d022b so that a dead core is no operating point. It covers the wake, enwake, detect, startup, powerdown, emi (10 and 100 MHz), tc (ss_cold and ff_hot), balance (ss_cold and ff_hot), offset, dacstb, model and wake_slow benches. The cmp bench and `signoff run signoff/hantrim.toml --only faults` were started on c0a7ab9 and stopped for lack of time, so the comparator's figures come from the cmp bench on 7d9e740, whose first stage has the old DAC cells, and the faults were not run.
-
-The fix of c0a7ab9 acts only while DONE is low, so every wake and every operating point that run A found alive is the same in both runs. Where a cell names no run, the figure is from run B. The datasheet, doc/datasheet.md, still carries the characteristics tables and curves of the CI run of 0d2c83e, before these changes. The main figures are given below.
+The figures in this section come from run A, `.ci/run` (which calls `make test`) on a fresh clone of commit 9078779 with an empty HOME. It took 43 minutes on 8 cores against the aim of 30, and `signoff run signoff/hantrim.toml` ended SIGNOFF OPEN: the five rows that it missed (idac_settling, power_down_aim, supply_current_aim and the two comparator ripple rows) are on the pending list, signoff/pending, and the three leaf configurations ended SIGNOFF PASS. Every bench simulates hantrim_pnp, hantrim_res and hantrim_pair as extracted from their layouts and hantrim_opamp, hantrim_bias, hantrim_startup and hantrim_cmp from their schematics, so the column "Netlist" reads "leaves extracted". signoff prints these figures as schematic, because the macro as a whole is not drawn yet. The figures are read from build/signoff/hantrim/spec/values.csv of that run, and the datasheet, doc/datasheet.md, takes its tables and curves from the same run.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |-----|--------|-------|----|---------|--------|---------|
 | function_tt, function | wake.vref_v | 1.188 to 1.212 V at tt, 1.176 to 1.224 V | 1.1999 V | 1.1985 V | 1.1959 V | leaves extracted |
-| wake_time | wake.wake_us | at most 25 us | 18.0 us | 22.7 us | 16.1 us | leaves extracted |
-| valid_time | wake.valid_us | at most 25 us | 20.73 us | 24.98 us | 16.48 us | leaves extracted |
-| valid_after_settling | wake.valid_err_mv | at most 1 mV | 0.035 mV | 0.014 mV | 0.335 mV | leaves extracted |
-| wake_peak | wake.vref_peak_v | at most 1.26 V | 1.2001 V | 1.2003 V | 1.2074 V | leaves extracted |
+| wake_time | wake.wake_us | at most 25 us | 16.7 us | 22.7 us | 16.3 us | leaves extracted |
+| valid_time | wake.valid_us | at most 25 us | 20.73 us | 24.85 us | 16.48 us | leaves extracted |
+| valid_after_settling | wake.valid_err_mv | at most 1 mV | 0.043 mV | 0.002 mV | 0.571 mV | leaves extracted |
+| wake_peak | wake.vref_peak_v | at most 1.26 V | 1.2001 V | 1.1998 V | 1.2079 V | leaves extracted |
 | wake_slow_ramp, wake_slow_peak | wake_slow.vref_v, vref_peak_v, 1 ms ramp | 1.176 to 1.224 V, at most 1.26 V | 1.1999, 1.2002 V | 1.1985, 1.1989 V | 1.1980, 1.1982 V | leaves extracted |
-| wake_peak_under_injection | wake_noisy.vref_peak_avg_v, 10 and 100 MHz | at most 1.26 V | 1.2046, 1.2008 V (A) | 1.1965, 1.2009 V (A) | 1.2353, 1.2262 V (A) | leaves extracted |
-| wake_under_injection | wake_noisy.shift_pct, 10 and 100 MHz | at most 1 % | 0.0017, 0.148 % (A) | 0.837, 0.201 % (A) | 0.176, 0.186 % (A) | leaves extracted |
+| wake_by_enable | enwake.wake_us, EN low 2 us and 20 us | at most 25 us | 14.2, 15.9 us | 17.0, 19.9 us | 14.9, 15.7 us | leaves extracted |
+| wake_peak_under_injection | wake_noisy.vref_peak_avg_v, 10 and 100 MHz | at most 1.26 V | 1.2052, 1.2005 V | 1.1965, 1.2009 V | 1.2194, 1.2214 V | leaves extracted |
+| wake_under_injection | wake_noisy.shift_pct, 10 and 100 MHz | at most 1 % | 0.0017, 0.148 % | 0.837, 0.201 % | 0.0018, 0.012 % | leaves extracted |
 | supply_current, supply_current_aim | wake.idd_ua | at most 30 uA, budget 15 uA, at tt | 16.22 uA (budget missed) | | | leaves extracted |
 | power_down, power_down_aim | powerdown.ipd_na | at most 200 nA, budget 50 nA, at ff_hot | | | 63.4 nA (budget missed) | leaves extracted |
-| tc, tc_stretch | tc.tc_ppm | at most 50, stretch 25 ppm/C | 18.99 ppm/C (A) | no figure, see below | 20.42 ppm/C | leaves extracted |
-| spread | trim.vref_v, 30 samples | sigma/mean at most 0.5 % | 0.33 % (A) | | | leaves extracted |
-| stability | stb.pm_deg, 1 pF and 10 pF | at least 45 deg | 68.8, 69.7 deg (A) | 72.5, 72.8 deg (A) | 62.5, 62.5 deg (A) | leaves extracted |
-| psrr | psrr.psrr_db at 1 MHz | at least 25 dB | 36.8 dB (A) | 33.9 dB (A) | 33.8 dB (A) | leaves extracted |
-| emi_shift, emi_refire | emi.shift_pct and refires, 10, 100 MHz and 1 GHz | at most 1 %, no refire | 0.0013, 0.011 %, 0; 1 GHz not run on c0a7ab9 | 0.0887, 0.103 %, 0; 1 GHz not run on c0a7ab9 | 0.0012, 0.0099, 0.026 %, 0 (A) | leaves extracted |
-| noise_1hz | noise.vn_1hz_uv | reported | 42.2 uV/rtHz (A) | 41.1 uV/rtHz (A) | 43.4 uV/rtHz (A) | leaves extracted |
-| model | model.vref_error_mv | at most 2 mV | 0.60 mV | 0.36 mV | 0.86 mV | leaves extracted |
-| vref_dc_load | zout.max_load_na | at least 40 nA | 49.1 nA (A) | 44.2 nA (A) | 54.3 nA (A) | leaves extracted |
-| trim_step, trim_range | offset.lsb_uv, trim_range_mv | at most 80 uV, at least 5.0 mV | 79.69 uV, 5.021 mV | 79.49 uV, 5.008 mV | 79.86 uV, 5.031 mV | leaves extracted |
+| tc, tc_stretch | tc.tc_ppm | at most 50, stretch 25 ppm/C | 18.99 ppm/C | 18.53 ppm/C | 20.42 ppm/C | leaves extracted |
+| spread | trim.vref_v, 30 samples | sigma/mean at most 0.5 % | 0.34 % | | | leaves extracted |
+| stability | stb.pm_deg, 1 pF and 10 pF | at least 45 deg | 68.8, 69.7 deg | 72.5, 72.8 deg | 62.5, 62.7 deg | leaves extracted |
+| psrr | psrr.psrr_db at 1 MHz | at least 25 dB | 36.8 dB | 33.9 dB | 33.8 dB | leaves extracted |
+| emi_shift, emi_refire | emi.shift_pct and refires, 10, 100 MHz and 1 GHz | at most 1 %, no refire | 0.0013, 0.011, 0.024 %, 0 | 0.0023, 0.017, 0.022 %, 0 | 0.0015, 0.0099, 0.026 %, 0 | leaves extracted |
+| supok_threshold, detector_refire | detect.supok_up_v, done_refires | 1.50 to 1.60 V, 0 | 1.5455 V, 0 | 1.5483 V, 0 | 1.5328 V, 0 | leaves extracted |
+| noise_1hz | noise.vn_1hz_uv | reported | 42.2 uV/rtHz | 41.1 uV/rtHz | 40.9 uV/rtHz | leaves extracted |
+| model | model.vref_error_mv | at most 2 mV | 0.60 mV | 0.32 mV | 0.86 mV | leaves extracted |
+| vref_dc_load | zout.max_load_na | at least 40 nA | 49.1 nA | 44.2 nA | 54.3 nA | leaves extracted |
+| trim_step, trim_range | offset.lsb_uv, trim_range_mv | at most 80 uV, at least 5.0 mV | 79.69 uV, 5.021 mV | 79.49 uV, 5.008 mV | 79.89 uV, 5.033 mV | leaves extracted |
 | dac_reference_stability | dacstb.pm_deg | at least 45 deg | 54.7 deg | 72.9 deg | 65.7 deg | leaves extracted |
-| idac_settling | wake.idac_err_pct | at most 0.78 % | 1.49 % (missed) | 4.41 % (missed) | 2.49 % (missed) | leaves extracted |
-| tail_bound | startup.tail_peak_ratio, 5 us and 1 ms | at most 1.5 | 1.012, 1.064 | 1.005, 1.022 | 1.052, 1.120 | leaves extracted |
-| floor_current | startup.floor_ua, 5 us ramp | 2.0 to 6.0 uA | 3.78 uA | 2.71 uA | 4.57 uA | leaves extracted |
-| cmp_plus_1lsb, cmp_minus_1lsb | cmp.cmp_p1, cmp_m1 | 1, 0 | 1, 0 (7d9e740) | 1, 0 (7d9e740) | 1, 0 (7d9e740) | leaves extracted |
-| cmp_plus_1lsb_ripple, cmp_minus_1lsb_ripple | cmp.cmp_p1_noisy, cmp_m1_noisy | 1, 0 | 1, 1 (-1 missed, 7d9e740) | 0, 1 (both missed, 7d9e740) | 1, 1 (-1 missed, 7d9e740) | leaves extracted |
-| fsm_bench, fsm_reset | fsm.failures, unknown_outputs | 0 | 0, 0 (A) | | | RTL, Icarus |
-| flow_route, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns | 0, at least 0 ns | 0, 9.04 ns, 0.093 ns (A) | | | routed hantrim_logic, slow and fast Liberty |
+| idac_settling | wake.idac_err_pct | at most 0.78 % | 1.39 % (missed) | 4.62 % (missed) | 3.28 % (missed) | leaves extracted |
+| tail_bound | startup.tail_peak_ratio, 5 us and 1 ms | at most 1.5 | 1.012, 1.064 | 1.005, 1.022 | 1.053, 1.120 | leaves extracted |
+| floor_current | startup.floor_ua, 5 us ramp | 2.0 to 6.0 uA | 3.78 uA | 2.71 uA | 4.52 uA | leaves extracted |
+| cmp_plus_1lsb, cmp_minus_1lsb | cmp.cmp_p1, cmp_m1 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | leaves extracted |
+| cmp_plus_1lsb_ripple, cmp_minus_1lsb_ripple | cmp.cmp_p1_noisy, cmp_m1_noisy | 1, 0 | 1, 1 (-1 missed) | 0, 1 (both missed) | 1, 1 (-1 missed) | leaves extracted |
+| fsm_bench, fsm_reset | fsm.failures, unknown_outputs | 0 | 0, 0 | | | RTL, Icarus |
+| flow_route, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns | 0, at least 0 ns | 0, 9.04 ns, 0.093 ns | | | routed hantrim_logic, slow and fast Liberty |
 
-The flow times its own slow and fast Liberty corners, so its figures stand in the tt column (flow/README.md). The tc bench at ss_cold on c0a7ab9 reached eight of its ten temperatures before the 20-minute limit stopped it on the loaded machine, with code 31 and VREF from 1.19847 to 1.20105 V from -20 C to 85 C (the tc bench on e4ba5e5, before the DAC and start-up changes, gave 18.2 ppm/C there), and the bench now has 30 minutes. The calibrated code of the 30 mismatch samples of the trim bench at tt lies between 4 and 44 (mean 30.5, sample standard deviation 9.1 codes, run A), wider than the 17 to 40 of the old DAC reference, because each sample's step now carries the offset of the reference's own copy of the first stage (signoff/pending, dac_step_mismatch).
+The flow times its own slow and fast Liberty corners, so its figures stand in the tt column (flow/README.md). The calibrated code of the 30 mismatch samples of the trim bench at tt lies between 4 and 44 (mean 30.5, sample standard deviation 9.1 codes), wider than the 17 to 40 of the old DAC reference, because each sample's step now carries the offset of the reference's own copy of the first stage (signoff/pending, dac_step_mismatch).
 
-The rows not met are listed in signoff/pending with their best figures and attempts, and `signoff run` prints that list. The comparator, driven through the real first stage, still misreads one step under 150 mV at 10 MHz at some ripple phases (five attempts in doc/failures/cmp-ripple-first-stage-charge.md). The DAC unit current has not settled at the first decision of the search (idac_settling, doc/failures/bias-idac-settling.md). The supply current and the power-down current miss the macro's own budget of 15 uA and 50 nA, while the specification's 30 uA and 200 nA hold (doc/failures/power-supply-current.md, doc/failures/power-down-leakage.md). The start-up floor fades over at least 1 us only at tt (doc/failures/wake-peak-under-injection.md, Section 6.7). supok_threshold, which missed at tt with 1.352 V because VBG approaches its final value from below on the weaker floor, is met again with a lower supply-good tap from DONE until the floor is cut (doc/failures/startup-supok-vbg-sag.md); at the crossing ss_hot_low SUPOK still rises at 1.35 V, from an early DONE, and that miss stays in signoff/pending. valid_time at ss_cold keeps about one clock of margin. trim_range is now met at the three corners with about 0.15 % of margin.
+The rows not met are listed in signoff/pending with their best figures and attempts, and `signoff run` prints that list. The comparator, driven through the real first stage, still misreads one step under 150 mV at 10 MHz at some ripple phases (five attempts in doc/failures/cmp-ripple-first-stage-charge.md). The DAC unit current has not settled at the first decision of the search (idac_settling, doc/failures/bias-idac-settling.md). The supply current and the power-down current miss the macro's own budget of 15 uA and 50 nA, while the specification's 30 uA and 200 nA hold (doc/failures/power-supply-current.md, doc/failures/power-down-leakage.md). The start-up floor fades over at least 1 us only at tt (doc/failures/wake-peak-under-injection.md, Section 6.7). supok_threshold, which missed at tt with 1.352 V in the CI run of b848027 because VBG approaches its final value from below on the weaker floor, is met again with a lower supply-good tap from DONE until the floor is cut (doc/failures/startup-supok-vbg-sag.md); at the crossing ss_hot_low SUPOK still rises at 1.35 V, from an early DONE, and that miss stays in signoff/pending. valid_time at ss_cold keeps 148 ns of margin, about one clock. trim_range is met at the three corners with 0.2 to 0.7 % of margin.
 
-The four planted faults (miller_switch_phase, q2_seven_units, cmp_sampled_early and pair_gate_on_inp) were not run on these circuits. Run A was stopped before them, and `signoff run signoff/hantrim.toml --only faults` on c0a7ab9 was stopped during its clean run for lack of time. Each patch still applies to c0a7ab9 (`git apply --check`).
+In the same run the cmp bench gave its figures at every corner, after its transient operating point was given 50 us (doc/failures/cmp-bench-operating-point.md), and the model and tc benches took their operating points without the analog and event alternation (doc/failures/model-search-alternation.md). The three planted faults of signoff/hantrim.toml (miller_switch_phase, q2_seven_units and cmp_sampled_early) were each caught, and signoff/hantrim_pair.toml (with its planted fault pair_gate_on_inp caught), signoff/hantrim_pnp.toml and signoff/hantrim_res.toml passed, DRC and LVS of the drawn leaves included.
 
-The leaf configurations were not reached in run A. signoff/hantrim_res.toml, whose array was redrawn, passed `signoff run` on its own on the working tree of e4ba5e5 (divider_ratio_sigma 0.0033 %, rb_ratio_sigma 0.030 %, DRC and LVS clean). signoff/hantrim_pnp.toml and signoff/hantrim_pair.toml, whose leaves did not change, were not run again.
+Two records run outside CI. `make crossings` was run on the netlists of 14d022b and stopped after one hour, and doc/crossings.md gives what it printed, failures too; the detect and wake benches were run again at the five crossings with the floor-phase tap of the start-up. SUPOK rises at 1.35 V at ss_hot_low, the wake at ff_rc_high settles after VALID, and the cmp bench at three crossings and the dacstb bench at all five gave no figure in the run of 14d022b. The calibrated wake under 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) was last run on b7c4dba and has not been repeated.
 
-Two records run outside CI. `make crossings` was run on the netlists of 14d022b and stopped after one hour, and doc/crossings.md gives what it printed, failures too: SUPOK rises at 1.35 V at ss_hot_low and ff_rc_high (with the floor-phase tap, at ss_hot_low only, doc/crossings.md), the wake at ff_rc_high settles after VALID, and the cmp bench at three crossings and the dacstb bench at all five gave no figure. The calibrated wake under 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) was last run on b7c4dba and has not been repeated.
-
-The wake transient at tt is shown below (wake bench, run B, leaves extracted, drawn by doc/plots/plot_wake.py). VREF approaches its final value from below without an overshoot, CAL holds G2 through the six decisions, and VALID rises at 20.73 us.
+The wake transient at tt is shown below (wake bench, run A, leaves extracted, drawn by doc/plots/plot_wake.py). VREF approaches its final value from below without an overshoot, CAL holds G2 through the six decisions, and VALID rises at 20.73 us.
 
 ![Wake at tt](doc/plots/wake_tt.png)
 
@@ -99,7 +94,7 @@ The tests (unit tests, RTL lint and synthesis check, the layouts, and `signoff r
 
     make test
 
-CI runs exactly `make test` from .ci/run. The targets below are not part of CI.
+`make test` prints the open items of signoff/pending before the signoff runs, since signoff itself prints only those under which something fails. CI runs exactly `make test` from .ci/run. The targets below are not part of CI.
 
 | Target | What it does |
 |--------|--------------|
