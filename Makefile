@@ -67,7 +67,7 @@ WAKE_1G_DOC     := doc/wake_noisy_1g.md
 
 crossings: check-tools cosim layout
 	@mkdir -p build/signoff
-	signoff sim -j 2 --out $(CROSSINGS_OUT) $(CROSSINGS) $(CROSSING_BENCHES) \
+	signoff sim -j 8 --out $(CROSSINGS_OUT) $(CROSSINGS) $(CROSSING_BENCHES) \
 		--corner $(CROSSING_CORNERS) > $(CROSSINGS_OUT).log 2>&1; \
 	status=$$?; cat $(CROSSINGS_OUT).log; exit $$status
 

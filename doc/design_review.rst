@@ -257,8 +257,8 @@ The corners and layout phase was reviewed from its netlists, logic, benches and 
    * - 30
      - The crossings of six benches were stale.
      - a record that reads as current
-     - ``make crossings`` runs every block's shortest bench, the DAC reference loop included, and doc/crossings.md records it, failures too.
-     - make crossings (doc/crossings.md)
+     - ``make crossings`` runs every block's shortest bench, the DAC reference loop included, and doc/crossings.md records it, failures too. On 05da3ab every bench gave its figures at all five crossings; the misses there are listed in signoff/pending.
+     - make crossings on 05da3ab (doc/crossings.md)
    * - 32
      - Power-down at ff_hot was 122 nA and the supply current 18.5 uA at tt, against the macro's budget of 50 nA and 15 uA.
      - misses the macro's own budget

@@ -76,7 +76,7 @@ The rows not met are listed in signoff/pending with their best figures and attem
 
 In the same run the cmp bench gave its figures at every corner, after its transient operating point was given 50 us (doc/failures/cmp-bench-operating-point.md), and the model and tc benches took their operating points without the analog and event alternation (doc/failures/model-search-alternation.md). The three planted faults of signoff/hantrim.toml (miller_switch_phase, q2_seven_units and cmp_sampled_early) were each caught, and signoff/hantrim_pair.toml (with its planted fault pair_gate_on_inp caught), signoff/hantrim_pnp.toml and signoff/hantrim_res.toml passed, DRC and LVS of the drawn leaves included.
 
-Two records run outside CI. `make crossings` was run on the netlists of 14d022b and stopped after one hour, and doc/crossings.md gives what it printed, failures too; the detect and wake benches were run again at the five crossings with the floor-phase tap of the start-up. SUPOK rises at 1.35 V at ss_hot_low, the wake at ff_rc_high settles after VALID, and the cmp bench at three crossings and the dacstb bench at all five gave no figure in the run of 14d022b. The calibrated wake under 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) was last run on b7c4dba and has not been repeated.
+Two records run outside CI. `make crossings` was run on commit 05da3ab, whose circuits and benches are those of run A, and gave every bench's figures at all five crossings in 12 minutes; doc/crossings.md gives them, failures too. SUPOK rises at 1.35 V at ss_hot_low, the wake at ff_rc_high settles after VALID, trim_range misses at ss_hot_low with 4.957 mV, and the comparator ripple and DAC settling misses of the corners show there as well; each is in signoff/pending. The calibrated wake under 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) was last run on b7c4dba and has not been repeated.
 
 The wake transient at tt is shown below (wake bench, run A, leaves extracted, drawn by doc/plots/plot_wake.py). VREF approaches its final value from below without an overshoot, CAL holds G2 through the six decisions, and VALID rises at 20.73 us.
 

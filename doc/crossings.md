@@ -135,18 +135,49 @@ With the floor-phase tap of the start-up (doc/failures/startup-supok-vbg-sag.md,
 
 The tap mends ff_rc_high. At ss_hot_low SUPOK still rises at 1.35 V, from another cause, found in the threshold run of the deck that signoff built there (ngspice, start-up nodes saved): during the ramp to 1.35 V the chain never lifts A over the alive gate's threshold at 110 C, so DONE rises at 5.3 us with VBG at only 0.70 V, far under the floor. VBG then climbs through 0.83 V at 6 us and reaches the tap TS (1.06 V) only near 7.7 us, so the comparator reads a good supply for about 1.4 us and SUPOK rises at 6.7 us. A lower floor-phase tap would hold SUPOK low there, but at 1.62 V it would fall under VBG and delay SUPOK at ss_cold past the 25 us of valid_time. No repair was made, and the miss stays in signoff/pending.
 
+### Whole run on the present design
+
+`make crossings` was run once more on commit 05da3ab, whose circuits and benches are those of 9078779 (the commit of the CI run in README.md), as `signoff sim -j 8 --out build/signoff/hantrim_crossings sweeps/hantrim_crossings.toml stb dacstb psrr balance offset cmp detect startup powerdown wake --corner ss_hot_low,ff_cold_high,ss_rc_low,ff_rc_high,ff_hot_low`, with hantrim_pnp, hantrim_res and hantrim_pair extracted, on a fresh clone and an otherwise idle machine. Every bench gave its figures at every crossing, and the run took 12 minutes. It ended with exit status 1, because rows were missed. The figures are read from build/signoff/hantrim_crossings/spec/values.csv of that run and from the run logs (fade_us and the ripple phases). A figure marked (missed) is outside its row's limit.
+
+| Row | Bench and figure | Limit | ss_hot_low | ff_cold_high | ss_rc_low | ff_rc_high | ff_hot_low |
+|-----|------------------|-------|-----------:|-------------:|----------:|-----------:|-----------:|
+| function | wake.vref_v | 1.176 to 1.224 V | 1.1963 V | 1.1964 V | 1.1997 V | 1.1982 V | 1.1978 V |
+| wake_time | wake.wake_us | at most 25 us | 16.6 us | 15.6 us | 17.7 us | 21.5 us | 15.7 us |
+| valid_time | wake.valid_us | at most 25 us | 17.7 us | 19.5 us | 20.6 us | 21.0 us | 17.1 us |
+| valid_after_settling | wake.valid_err_mv | at most 1 mV | 0.302 mV | 0.019 mV | 0.022 mV | 1.529 mV (missed) | 0.613 mV |
+| wake_peak | wake.vref_peak_v | at most 1.26 V | 1.207 V | 1.197 V | 1.201 V | 1.198 V | 1.209 V |
+| idac_settling | wake.idac_err_pct | at most 0.78 % | 22.7 % (missed) | 0.02 % | 1.03 % (missed) | 4.17 % (missed) | 6.19 % (missed) |
+| power_down | powerdown.ipd_na | at most 200 nA | 6.7 nA | 4.7 nA | 2.7 nA | 5.4 nA | 62.6 nA |
+| psrr | psrr.psrr_db | at least 25 dB | 34.9 dB | 31.1 dB | 29.8 dB | 41.2 dB | 27.4 dB |
+| stability, 1 pF and 10 pF | stb.pm_deg | at least 45 deg | 71.1, 71.9 deg | 66.1, 66.3 deg | 65.7, 66.5 deg | 70.8, 71.5 deg | 62.7, 62.4 deg |
+| dac_reference_stability | dacstb.pm_deg | at least 45 deg | 61.8 deg | 49.9 deg | 56.4 deg | 52.6 deg | 66.3 deg |
+| startup, 5 us and 1 ms | startup.vref_v | 1.14 to 1.26 V | 1.1963, 1.1963 V | 1.1945, 1.1945 V | 1.1978, 1.1978 V | 1.1982, 1.1982 V | 1.1937, 1.1937 V |
+| tail_bound, 5 us and 1 ms | startup.tail_peak_ratio | at most 1.5 | 1.000, 1.056 | 1.030, 1.073 | 1.038, 1.017 | 1.012, 1.189 | 1.069, 1.107 |
+| floor_current | startup.floor_ua | 2.0 to 6.0 uA | 3.48 uA | 4.36 uA | 4.35 uA | 3.38 uA | 4.34 uA |
+| (none) | startup.fade_us | at least 1 us wanted | 1.67 us | 1.37 us | 0.70 us | 2.95 us | 2.66 us |
+| balance_vd | balance.vd_pct_1g | at most 1 % | 0.101 % | 0.154 % | 0.093 % | 0.190 % | 0.131 % |
+| trim_range | offset.trim_range_mv | at least 5.0 mV | 4.957 mV (missed) | 5.016 mV | 5.035 mV | 5.012 mV | 5.032 mV |
+| trim_step | offset.lsb_uv | at most 80 uV | 78.68 uV | 79.62 uV | 79.92 uV | 79.56 uV | 79.87 uV |
+| supok_threshold | detect.supok_up_v | 1.50 to 1.60 V | 1.350 V (missed) | 1.544 V | 1.544 V | 1.547 V | 1.533 V |
+| detector_refire | detect.done_refires | 0 | 0 | 0 | 0 | 0 | 0 |
+| cmp_plus_1lsb, cmp_minus_1lsb | cmp.cmp_p1, cmp.cmp_m1 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| cmp_plus_1lsb_ripple | cmp.cmp_p1_noisy | 1 | 0 (missed, phase 180) | 1 | 1 | 1 | 1 |
+| cmp_minus_1lsb_ripple | cmp.cmp_m1_noisy | 0 | 1 (missed, phases 0 and 270) | 1 (missed, phase 0) | 1 (missed, phase 0) | 1 (missed, phase 0) | 1 (missed, phases 0 and 270) |
+
+Against the run on 14d022b, the supply-good tap mends supok_threshold at ff_rc_high, and the offset bench at ff_rc_high now gives a step of 79.56 uV and a range of 5.012 mV, in line with the other crossings, so the half step of that run is gone; that run was made before the start-up repair of c0a7ab9. The cmp and dacstb benches, which gave no figure at three and five crossings there, now give figures at all five. The misses that remain are those of the table below, and each is listed in signoff/pending.
+
 ## 4. Blocks at the crossings
 
-On the netlists of 14d022b the whole macro wakes and calibrates at every crossing, and the loop, the supply rejection, the balanced inputs, the start-up at a fixed code and the power-down meet every row there. The wake at ff_rc_high settles after VALID. The blocks that miss a row are listed below, and each miss is listed in signoff/pending. No circuit was changed for these runs.
+On commit 05da3ab the whole macro wakes and calibrates at every crossing, and the loop, the DAC reference's loop, the supply rejection, the balanced inputs, the start-up at a fixed code and the power-down meet every row there. The wake at ff_rc_high settles after VALID. The blocks that miss a row are listed below, and each miss is listed in signoff/pending. No circuit was changed for these runs.
 
 | Block | Crossing | Row missed | Figure | Also missed at the corners of CI |
 |-------|----------|------------|--------|----------------------------------|
-| supply-good detector | ss_hot_low (b848027 with the floor-phase tap); ff_rc_high too on 14d022b | supok_threshold | 1.350 V | no |
-| whole macro | ff_rc_high (14d022b) | valid_after_settling | 1.585 mV | no |
-| DAC reference | ss_hot_low, ss_rc_low, ff_rc_high, ff_hot_low (14d022b) | idac_settling | 0.98 to 21.6 % | yes |
-| trim DAC | ss_hot_low, ff_rc_high (14d022b) | trim_range | 4.957, 2.671 mV | no |
-| comparator | ss_hot_low, ss_rc_low (14d022b) | cmp ripple rows | 0 and 1 | yes |
-| start-up floor | ss_rc_low (14d022b) | fade of at least 1 us, no row | 0.70 us | yes, at ss_cold and ff_hot |
+| supply-good detector | ss_hot_low | supok_threshold | 1.350 V | no |
+| whole macro | ff_rc_high | valid_after_settling | 1.529 mV | no |
+| DAC reference | ss_hot_low, ss_rc_low, ff_rc_high, ff_hot_low | idac_settling | 1.03 to 22.7 % | yes |
+| trim DAC | ss_hot_low | trim_range | 4.957 mV | no |
+| comparator | all five | cmp ripple rows | -1 step read high at phase 0 everywhere, +1 step read low at ss_hot_low | yes |
+| start-up floor | ss_rc_low | fade of at least 1 us, no row | 0.70 us | yes, at ss_cold and ff_hot |
 
 The psrr misses of the first build at ss_rc_low and ff_hot_low are gone since the filter on the cascode gate bias (doc/failures/psrr-crossings.md). With the tail bound and the faded floor the peak of VREF during the 5 us wake stays under 1.26 V at every crossing, where it reached 1.282 V at ss_rc_low before (doc/failures/wake-peak-under-injection.md).
 
