@@ -72,7 +72,7 @@ The figures in this section come from run A, `.ci/run` (which calls `make test`)
 
 The flow times its own slow and fast Liberty corners, so its figures stand in the tt column (flow/README.md). The calibrated code of the 30 mismatch samples of the trim bench at tt lies between 4 and 44 (mean 30.5, sample standard deviation 9.1 codes), wider than the 17 to 40 of the old DAC reference, because each sample's step now carries the offset of the reference's own copy of the first stage (signoff/pending, dac_step_mismatch).
 
-The rows not met are listed in signoff/pending with their best figures and attempts, and `signoff run` prints that list. The comparator, driven through the real first stage, still misreads one step under 150 mV at 10 MHz at some ripple phases (five attempts in doc/failures/cmp-ripple-first-stage-charge.md). The DAC unit current has not settled at the first decision of the search (idac_settling, doc/failures/bias-idac-settling.md). The supply current and the power-down current miss the macro's own budget of 15 uA and 50 nA, while the specification's 30 uA and 200 nA hold (doc/failures/power-supply-current.md, doc/failures/power-down-leakage.md). The start-up floor fades over at least 1 us only at tt (doc/failures/wake-peak-under-injection.md, Section 6.7). supok_threshold, which missed at tt with 1.352 V in the CI run of b848027 because VBG approaches its final value from below on the weaker floor, is met again with a lower supply-good tap from DONE until the floor is cut (doc/failures/startup-supok-vbg-sag.md); at the crossing ss_hot_low SUPOK still rises at 1.35 V, from an early DONE, and that miss stays in signoff/pending. valid_time at ss_cold keeps 148 ns of margin, about one clock. trim_range is met at the three corners with 0.2 to 0.7 % of margin.
+The rows not met are listed in signoff/pending with their best figures and attempts. `make test` prints that whole list, and `signoff run` repeats the rows under which something fails. The comparator, driven through the real first stage, still misreads one step under 150 mV at 10 MHz at some ripple phases (five attempts in doc/failures/cmp-ripple-first-stage-charge.md). The DAC unit current has not settled at the first decision of the search (idac_settling, doc/failures/bias-idac-settling.md). The supply current and the power-down current miss the macro's own budget of 15 uA and 50 nA, while the specification's 30 uA and 200 nA hold (doc/failures/power-supply-current.md, doc/failures/power-down-leakage.md). The start-up floor fades over at least 1 us only at tt (doc/failures/wake-peak-under-injection.md, Section 6.7). supok_threshold, which missed at tt with 1.352 V in the CI run of b848027 because VBG approaches its final value from below on the weaker floor, is met again with a lower supply-good tap from DONE until the floor is cut (doc/failures/startup-supok-vbg-sag.md); at the crossing ss_hot_low SUPOK still rises at 1.35 V, from an early DONE, and that miss stays in signoff/pending. valid_time at ss_cold keeps 148 ns of margin, about one clock. trim_range is met at the three corners with 0.2 to 0.7 % of margin.
 
 In the same run the cmp bench gave its figures at every corner, after its transient operating point was given 50 us (doc/failures/cmp-bench-operating-point.md), and the model and tc benches took their operating points without the analog and event alternation (doc/failures/model-search-alternation.md). The three planted faults of signoff/hantrim.toml (miller_switch_phase, q2_seven_units and cmp_sampled_early) were each caught, and signoff/hantrim_pair.toml (with its planted fault pair_gate_on_inp caught), signoff/hantrim_pnp.toml and signoff/hantrim_res.toml passed, DRC and LVS of the drawn leaves included.
 

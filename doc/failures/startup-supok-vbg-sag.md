@@ -113,7 +113,7 @@ Rdeg lifts the core-alive trip; a smaller Rdeg lets DONE rise earlier at ss_cold
 
 ### Fix
 
-From DONE until the floor is cut, a resistor Rx of 0.44 MOhm in series above Rtop lowers TS from 0.80 to 0.75 of VDDA. At 1.35 V TS is then 1.01 V, under the floor's VBG, and at 1.62 V it is 1.21 V, still over VBG until SUPOK rises at ss_cold. Three pfets short Rx: before DONE (so the core-alive trip keeps its chain current), once the floor is cut, and while SUPOK is high (so the hysteresis of Rhys adds as before). In power-down the switch on PD is on and the chain is cut by Mtop, so no leg is added.
+From DONE until the floor is cut, a resistor Rx of 0.44 MOhm in series above Rtop lowers TS from 0.80 to 0.75 of VDDA. At tt and 1.35 V, TS is then 1.01 V, under the floor's VBG, and at 1.62 V it is 1.21 V, still over VBG until SUPOK rises at ss_cold. Three pfets short Rx: before DONE (so the core-alive trip keeps its chain current), once the floor is cut, and while SUPOK is high (so the hysteresis of Rhys adds as before). In power-down the switch on PD is on and the chain is cut by Mtop, so no leg is added.
 
 `signoff sim` on the working tree ahead of the commit that brings this section (b848027 with this block, leaves extracted) gave:
 
@@ -139,4 +139,4 @@ The threshold run was repeated in ngspice on the detect deck that `signoff sim` 
 | XCa 200 fF, Rx 0.7 MOhm | 8.73 us | 1.025 V | -38 mV | rose at 10.18 us |
 | XCa 200 fF, Rx 1.0 MOhm | 8.73 us | 1.025 V | -33 mV | rose at 10.18 us |
 
-A larger XCa holds A over the alive threshold through the ramp, and DONE then waits for VBG near 1.03 V, the floor's level there. SUPOK still rises, because TS starts from the level that A held it at before DONE (1.18 V) and settles through Cts and the chain for more than the SUPOK filter's 1 us, while VBGF, started high by Cvp, has already come down onto VBG at 1.03 to 1.05 V. A larger Rx lowers only the end of that settling and slows it. None of these was kept: each moves DONE at the corners of CI, which was not run, and none holds SUPOK low at ss_hot_low.
+A larger XCa holds A over the alive threshold through the ramp, and DONE then waits for VBG near 1.03 V, the floor's level there. SUPOK still rises, because TS starts from the level that A held it at before DONE (1.18 V) and settles through Cts and the chain for more than the SUPOK filter's 1 us, while VBGF, started high by Cvp, has already come down onto VBG at 1.03 to 1.05 V. A larger Rx lowers only the end of that settling and slows it. None of these was kept: none holds SUPOK low at ss_hot_low, and each also moves DONE at the corners of CI, where these variants were not run.
