@@ -32,7 +32,7 @@ The pins of the macro are listed below.
 | EN    | in        | enable, low is power-down and resets the FSM |
 | CLK   | in        | 8 MHz calibration clock, may be stopped after VALID |
 | VREF  | out       | 1.200 V reference, for up to 10 pF |
-| VALID | out       | high once VREF has settled after calibration |
+| VALID | out       | rises 32 clocks after CAL falls |
 
 ## 2. Results
 
@@ -44,14 +44,14 @@ The figures in this section come from run A, `.ci/run` (which calls `make test`)
 | wake_time | wake.wake_us | at most 25 us | 16.7 us | 22.7 us | 16.3 us | leaves extracted |
 | valid_time | wake.valid_us | at most 25 us | 20.73 us | 24.85 us | 16.48 us | leaves extracted |
 | valid_after_settling | wake.valid_err_mv | at most 1 mV | 0.043 mV | 0.002 mV | 0.571 mV | leaves extracted |
-| wake_peak | wake.vref_peak_v | at most 1.26 V | 1.2001 V | 1.1998 V | 1.2079 V | leaves extracted |
+| wake_peak | wake.vref_peak_v, 10 pF on VREF | at most 1.26 V | 1.2001 V | 1.1998 V | 1.2079 V | leaves extracted |
 | wake_slow_ramp, wake_slow_peak | wake_slow.vref_v, vref_peak_v, 1 ms ramp | 1.176 to 1.224 V, at most 1.26 V | 1.1999, 1.2002 V | 1.1985, 1.1989 V | 1.1980, 1.1982 V | leaves extracted |
 | wake_by_enable | enwake.wake_us, EN low 2 us and 20 us | at most 25 us | 14.2, 15.9 us | 17.0, 19.9 us | 14.9, 15.7 us | leaves extracted |
 | wake_peak_under_injection | wake_noisy.vref_peak_avg_v, 10 and 100 MHz | at most 1.26 V | 1.2052, 1.2005 V | 1.1965, 1.2009 V | 1.2194, 1.2214 V | leaves extracted |
 | wake_under_injection | wake_noisy.shift_pct, 10 and 100 MHz | at most 1 % | 0.0017, 0.148 % | 0.837, 0.201 % | 0.0018, 0.012 % | leaves extracted |
 | supply_current, supply_current_aim | wake.idd_ua | at most 30 uA, budget 15 uA, at tt | 16.22 uA (budget missed) | | | leaves extracted |
 | power_down, power_down_aim | powerdown.ipd_na | at most 200 nA, budget 50 nA, at ff_hot | | | 63.4 nA (budget missed) | leaves extracted |
-| tc, tc_stretch | tc.tc_ppm | at most 50, stretch 25 ppm/C | 18.99 ppm/C | 18.53 ppm/C | 20.42 ppm/C | leaves extracted |
+| tc, tc_stretch | tc.tc_ppm, each search from the settled operating point with EN high | at most 50, stretch 25 ppm/C | 18.99 ppm/C | 18.53 ppm/C | 20.42 ppm/C | leaves extracted |
 | spread | trim.vref_v, 30 samples | sigma/mean at most 0.5 % | 0.34 % | | | leaves extracted |
 | stability | stb.pm_deg, 1 pF and 10 pF | at least 45 deg | 68.8, 69.7 deg | 72.5, 72.8 deg | 62.5, 62.7 deg | leaves extracted |
 | psrr | psrr.psrr_db at 1 MHz | at least 25 dB | 36.8 dB | 33.9 dB | 33.8 dB | leaves extracted |
@@ -70,7 +70,7 @@ The figures in this section come from run A, `.ci/run` (which calls `make test`)
 | fsm_bench, fsm_reset | fsm.failures, unknown_outputs | 0 | 0, 0 | | | RTL, Icarus |
 | flow_route, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns | 0, at least 0 ns | 0, 9.04 ns, 0.093 ns | | | routed hantrim_logic, slow and fast Liberty |
 
-The flow times its own slow and fast Liberty corners, so its figures stand in the tt column (flow/README.md). The calibrated code of the 30 mismatch samples of the trim bench at tt lies between 4 and 44 (mean 30.5, sample standard deviation 9.1 codes), wider than the 17 to 40 of the old DAC reference, because each sample's step now carries the offset of the reference's own copy of the first stage (signoff/pending, dac_step_mismatch).
+The flow times its own slow and fast Liberty corners, so its figures stand in the tt column (flow/README.md). In a wake by EN at ss_cold the search ends one code higher at the hot end than in the tc bench, and the box figure there misses the stretch row of 25 ppm/C (doc/datasheet.md, Section 5.1). The calibrated code of the 30 mismatch samples of the trim bench at tt lies between 4 and 44 (mean 30.5, sample standard deviation 9.1 codes), wider than the 17 to 40 of the old DAC reference, because each sample's step now carries the offset of the reference's own copy of the first stage (signoff/pending, dac_step_mismatch).
 
 The rows not met are listed in signoff/pending with their best figures and attempts. `make test` prints that whole list, and `signoff run` repeats the rows under which something fails. The comparator, driven through the real first stage, still misreads one step under 150 mV at 10 MHz at some ripple phases (five attempts in doc/failures/cmp-ripple-first-stage-charge.md). The DAC unit current has not settled at the first decision of the search (idac_settling, doc/failures/bias-idac-settling.md). The supply current and the power-down current miss the macro's own budget of 15 uA and 50 nA, while the specification's 30 uA and 200 nA hold (doc/failures/power-supply-current.md, doc/failures/power-down-leakage.md). The start-up floor fades over at least 1 us only at tt (doc/failures/wake-peak-under-injection.md, Section 6.7). supok_threshold, which missed at tt with 1.352 V in the CI run of b848027 because VBG approaches its final value from below on the weaker floor, is met again with a lower supply-good tap from DONE until the floor is cut (doc/failures/startup-supok-vbg-sag.md); at the crossing ss_hot_low SUPOK still rises at 1.35 V, from an early DONE, and that miss stays in signoff/pending. valid_time at ss_cold keeps 148 ns of margin, about one clock. trim_range is met at the three corners with 0.2 to 0.7 % of margin.
 
@@ -78,7 +78,7 @@ In the same run the cmp bench gave its figures at every corner, after its transi
 
 Two records run outside CI. `make crossings` was run on commit 05da3ab, whose circuits and benches are those of run A, and gave every bench's figures at all five crossings in 12 minutes; doc/crossings.md gives them, failures too. SUPOK rises at 1.35 V at ss_hot_low, the wake at ff_rc_high settles after VALID, trim_range misses at ss_hot_low with 4.957 mV, and the comparator ripple and DAC settling misses of the corners show there as well; each is in signoff/pending. The calibrated wake under 1 GHz (`make wake-noisy-1g`, doc/wake_noisy_1g.md) was last run on b7c4dba and has not been repeated.
 
-The wake transient at tt is shown below (wake bench, run A, leaves extracted, drawn by doc/plots/plot_wake.py). VREF approaches its final value from below without an overshoot, CAL holds G2 through the six decisions, and VALID rises at 20.73 us.
+The wake transient at tt is shown below (wake bench, run A, leaves extracted, drawn by doc/plots/plot_wake.py). With 10 pF on VREF, VREF approaches its final value from below without an overshoot, CAL holds G2 through the six decisions, and VALID rises at 20.73 us.
 
 ![Wake at tt](doc/plots/wake_tt.png)
 

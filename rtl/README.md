@@ -24,7 +24,7 @@ The ports of `hantrim_logic` are listed below. `hantrim_cal` has the same output
 | TRIM[5:0] | out       | trim code                                           |
 | CAL       | out       | calibration mode                                    |
 | RST_CMP   | out       | comparator reset phase                              |
-| VALID     | out       | reference settled after calibration                 |
+| VALID     | out       | rises 32 clocks after CAL falls                     |
 
 ## 3. Sequence
 
